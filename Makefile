@@ -1,0 +1,38 @@
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DECODER := build/trim_decoder/trim_decoder.spice
+
+.PHONY: all decoder tables typical test signoff check clean
+
+all: decoder
+
+decoder: $(DECODER)
+
+$(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py
+	mkdir -p build/trim_decoder
+	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
+	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# device tables and the design point
+tables:
+	$(PYTHON) tools/gmid.py --out build/tables
+	$(PYTHON) tools/design_point.py --tables build/tables | tee build/tables/design_point.txt
+
+# the main job: the whole channel at typical
+typical: decoder
+	signoff sim signoff/thermo.toml function --corner tt
+
+test:
+	cd tests && $(PYTHON) -m pytest -q
+
+signoff: decoder
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+check: decoder test signoff
+
+clean:
+	rm -rf build

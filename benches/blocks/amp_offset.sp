@@ -1,0 +1,48 @@
+op-amp with gain ladder, input-referred offset at the tap voltage
+
+vsupply vdd 0 {vdd}
+
+* bias stand-in, 2 uA into four vbn units
+iref 0 vbn 2u
+Xbias1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tap stand-in, 0.8 V behind about 27 kOhm and one tap switch
+vref ref 0 1.2
+Xupper ref divided 0 sky130_fd_pr__res_high_po w=1 l=122
+Xlower1 divided divider 0 sky130_fd_pr__res_high_po w=1 l=122
+Xlower2 divider 0 0 sky130_fd_pr__res_high_po w=1 l=122
+Xtapswitch divided vdd vtap 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cell stand-in
+vcell vs 0 0.8
+
+Xamp vdd 0 vs fb out vbn opamp
+Xladder vdd 0 out vtap fb rsel rselb gain_ladder
+vrsel rsel 0 {vdd}
+vrselb rselb 0 0
+
+* sampling load
+Xsample out sample 0 sky130_fd_pr__res_high_po w=1 l=1.9
+Xhold sample 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+set num_threads=1
+save v(vdd) v(vs) v(fb) v(out)
+
+op
+let supply = v(vdd)
+set supply_level = $&supply
+let offset = (v(fb) - v(vs))*1e3
+echo "r1_offset_mv = $&offset"
+
+alter vrsel dc = 0
+alter vrselb dc = $supply_level
+op
+let offset = (v(fb) - v(vs))*1e3
+echo "r0_offset_mv = $&offset"
+.endc
+
+.end

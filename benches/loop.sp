@@ -1,0 +1,137 @@
+loop: op-amp loop gain in both ranges and the follower loop of the cell mirror
+.param code=16 rng=1
+.include benches/transfer.inc
+.include benches/drive.inc
+
+* the channel is rebuilt from its blocks with two probes: one between the
+* cascode node x and the follower gate xf, one between the op-amp output and vout
+xbias vdd 0 iref vcn vcp vbn x vs cascode_bias
+xcell vdd 0 vs vcn vcp vbn x xf thermo_cell
+vfollower xf x dc 0 ac 0
+ifollower 0 xf dc 0 ac 0
+xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
+xmux vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26
++ sel27 sel28 sel29 sel30 sel31 vtap tap_mux
+xamp vdd 0 vs fb amp_out vbn opamp
+vamplifier vout amp_out dc 0 ac 0
+iamplifier 0 vout dc 0 ac 0
+xladder vdd 0 vout vtap fb rsel rselb gain_ladder
+xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
++ sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24
++ sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
+xpulls vdd 0 trim0 trim1 trim2 trim3 trim4 range pin_pulls
+
+* adc input
+xrsample vout vsample 0 sky130_fd_pr__res_high_po w=1.41 l=3.4
+xcsample1 vsample 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcsample2 vsample 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+.control
+set num_threads=1
+
+* scalars kept across analyses live in the const plot
+setplot const
+let margins = vector(3)
+let crossings = vector(3)
+let probe = 0
+
+* probe 0 is the follower loop, probes 1 and 2 the op-amp loop in ranges 0 and 1
+let probe = 0
+while probe < 3
+  if probe = 2
+    alterparam rng = 1
+  else
+    alterparam rng = 0
+  end
+  reset
+  if probe = 0
+    alter @vfollower[acmag] = 1
+    alter @ifollower[acmag] = 0
+  else
+    alter @vamplifier[acmag] = 1
+    alter @iamplifier[acmag] = 0
+  end
+  ac dec 40 10 1g
+  if probe = 0
+    let voltage1 = v(xf)
+    let current1 = i(vfollower)
+    alter @vfollower[acmag] = 0
+    alter @ifollower[acmag] = 1
+  else
+    let voltage1 = v(vout)
+    let current1 = i(vamplifier)
+    alter @vamplifier[acmag] = 0
+    alter @iamplifier[acmag] = 1
+  end
+  set first = $curplot
+  ac dec 40 10 1g
+  if probe = 0
+    let voltage2 = v(xf)
+    let current2 = i(vfollower)
+    alter @ifollower[acmag] = 0
+  else
+    let voltage2 = v(vout)
+    let current2 = i(vamplifier)
+    alter @iamplifier[acmag] = 0
+  end
+
+  * return ratio from the voltage and current injections
+  let loopgain = -1/(1 - 1/(2*({$first}.current1*voltage2 - {$first}.voltage1*current2) + {$first}.voltage1 + current2))
+  let magnitude = db(loopgain)
+  let phase = 180*cph(loopgain)/pi
+  let frequencies = real(frequency)
+  let count = length(magnitude)
+  let crossing = -1
+  let index = 1
+  while index < count
+    if magnitude[index] < 0
+      if magnitude[index - 1] >= 0
+        let crossing = index
+        break
+      end
+    end
+    let index = index + 1
+  end
+  if crossing < 1
+    echo "loop probe $&probe has no unity-gain crossing"
+    quit 1
+  end
+  let share = magnitude[crossing - 1]/(magnitude[crossing - 1] - magnitude[crossing])
+  let phase_unity = phase[crossing - 1] + share*(phase[crossing] - phase[crossing - 1])
+  let const.margins[probe] = 180 + phase_unity
+  let const.crossings[probe] = frequencies[crossing - 1]*(frequencies[crossing]/frequencies[crossing - 1])^share
+  let dc_phase = phase[0]
+  if abs(dc_phase) > 10
+    echo "loop probe $&probe starts at $&dc_phase degrees, not a negative feedback loop"
+    quit 1
+  end
+  let probe = probe + 1
+end
+
+let follower = const.margins[0]
+let opamp_r0 = const.margins[1]
+let opamp_r1 = const.margins[2]
+let pm_r0 = opamp_r0
+if follower < pm_r0
+  let pm_r0 = follower
+end
+let pm_r1 = opamp_r1
+if follower < pm_r1
+  let pm_r1 = follower
+end
+let unity_follower = const.crossings[0]/1e3
+let unity_r0 = const.crossings[1]/1e3
+let unity_r1 = const.crossings[2]/1e3
+echo "follower_pm_deg = $&follower"
+echo "opamp_pm_r0_deg = $&opamp_r0"
+echo "opamp_pm_r1_deg = $&opamp_r1"
+echo "pm_r0_deg = $&pm_r0"
+echo "pm_r1_deg = $&pm_r1"
+echo "follower_unity_khz = $&unity_follower"
+echo "unity_r0_khz = $&unity_r0"
+echo "unity_r1_khz = $&unity_r1"
+.endc
+.end

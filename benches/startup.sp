@@ -1,0 +1,112 @@
+startup: 10 us ramp of supply and references from all nodes at zero
+.param code=16 rng=1 ramp=1 supply={vdd} current=2u delay=0
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
+.include benches/transfer.inc
+.include benches/channel.inc
+
+* with ramp = 0 every source sits at its final value, for the operating point
+vsupply vdd 0 pwl(0 {supply*(1 - ramp)} 10u {supply})
+vreference vref_source 0 pwl(0 {1.2*(1 - ramp)} 10u 1.2)
+rreference vref_source vref 10
+ireference 0 iref pwl(0 {current*(1 - ramp)} {delay + 1n} {current*(1 - ramp)} {delay + 10u} {current})
+rireference iref 0 1g
+etrim0 trim0_source 0 vdd 0 {bit(code, 0)}
+etrim1 trim1_source 0 vdd 0 {bit(code, 1)}
+etrim2 trim2_source 0 vdd 0 {bit(code, 2)}
+etrim3 trim3_source 0 vdd 0 {bit(code, 3)}
+etrim4 trim4_source 0 vdd 0 {bit(code, 4)}
+erange range_source 0 vdd 0 {rng}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+rtrim4 trim4_source trim4 1k
+rrange range_source range 1k
+vcorner corner_vdd 0 {vdd}
+
+.control
+set num_threads=1
+
+* scalars kept across analyses live in the const plot
+setplot const
+let cornervdd = 0
+let expected = 0
+let band = 0
+let rangepin = 0
+let supplyvalue = 0
+let currentvalue = 0
+let delayvalue = 0
+let stop = 0
+let index = 0
+let settle = vector(4)
+let final = vector(5)
+let ripple = vector(4)
+op
+let cornervdd = v(corner_vdd)
+
+* five runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent
+while index < 5
+  let rangepin = 1
+  let supplyvalue = cornervdd
+  let currentvalue = 2e-6
+  let delayvalue = 0
+  let stop = 300e-6
+  if index = 0
+    let rangepin = 0
+  end
+  if index = 2
+    let supplyvalue = 1.98
+  end
+  if index = 3
+    let delayvalue = 100e-6
+    let stop = 400e-6
+  end
+  if index = 4
+    let currentvalue = 0
+  end
+  alterparam rng = $&rangepin
+  alterparam supply = $&supplyvalue
+  alterparam current = $&currentvalue
+  alterparam delay = $&delayvalue
+
+  * expected output from the operating point
+  alterparam ramp = 0
+  reset
+  op
+  let expected = v(vsample)
+  let band = 0.1*abs(v(transfer_s1))
+  if rangepin = 0
+    let band = 0.1*abs(v(transfer_s0))
+  end
+
+  * transient from all nodes at zero
+  alterparam ramp = 1
+  reset
+  save vsample xdut.vs
+  tran 0.2u $&stop 0 0.5u uic
+  let const.final[index] = v(vsample)[length(time) - 1]
+  if index < 4
+    let outside = abs(v(vsample) - expected) gt band
+    let const.settle[index] = vecmax(outside*time) - delayvalue
+    let late = time gt (delayvalue + 150e-6)
+    let vsmax = vecmax(v(xdut.vs)*late)
+    let vsmin = vecmin(v(xdut.vs)*late + 10*(1 - late))
+    let const.ripple[index] = vsmax - vsmin
+  end
+  let index = index + 1
+end
+
+let settle_r0 = 1e6*const.settle[0]
+let settle_r1 = 1e6*const.settle[1]
+let settle_high = 1e6*const.settle[2]
+let settle_late = 1e6*const.settle[3]
+let ripple_mv = 1000*vecmax(const.ripple)
+let vout_no_iref = const.final[4]
+echo "settle_r0_us = $&settle_r0"
+echo "settle_r1_us = $&settle_r1"
+echo "settle_high_supply_us = $&settle_high"
+echo "settle_late_iref_us = $&settle_late"
+echo "vs_ripple_mv = $&ripple_mv"
+echo "vout_no_iref_v = $&vout_no_iref"
+.endc
+.end

@@ -1,0 +1,9 @@
+* nominal transfer lines of the datasheet
+* both ranges pass through (transfer_tx, vs at transfer_tx at tt), so one trim serves both
+.param transfer_tx=35 transfer_vx=0.800 transfer_s0=-0.0130 transfer_s1=-0.0450
+
+* constants made readable to the control scripts
+vtransfer_tx transfer_tx 0 {transfer_tx}
+vtransfer_vx transfer_vx 0 {transfer_vx}
+vtransfer_s0 transfer_s0 0 {transfer_s0}
+vtransfer_s1 transfer_s1 0 {transfer_s1}

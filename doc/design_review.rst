@@ -1,0 +1,104 @@
+Design review
+=============
+
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A fixed 0.5 mV tap step left the code needed at ss_cold near 34 and at ff_hot near -3, outside 0 to 31, and no w1 met both the trim cover and the mismatch row.
+     - blocker
+     - Closure is stated with margin (corner error plus 3 times 1.3 sigma plus 0.3 C within half of 31 steps), the step follows the simulated TC and the sigma is designed to 1.1 C.
+     - untrimmed bench, 30 seeds at tt, ss_cold and ff_hot (trim_cover, mismatch_sigma); the design-point table in the design notes
+   * - DR2
+     - The mirror term used one device's sigma instead of the pair's, and the op-amp load was missing, so the split came to 1.6 mV against 1.0 mV.
+     - major
+     - New split and areas, with the pair factor and the op-amp load counted.
+     - untrimmed bench, which prints vs, vtap and the op-amp input difference over 30 seeds
+   * - DR3
+     - Unmatched mobility exponents in the widest bins cut the TC to about -0.7 mV/C, so a fixed step failed trim_step.
+     - major
+     - Units are chosen in bins with matched exponents and the tap step follows the worst-corner TC.
+     - device tables and design point (make tables); trim bench step_c at every corner
+   * - DR4
+     - Large-area cell devices near W/L of 1 drew 18 and 8 uA.
+     - major
+     - M1 and M2 are series stacks of bin-sized units at about 3 uA a branch.
+     - power bench at tt
+   * - DR5
+     - The follower-driven mirror is a local loop that oscillated without a capacitor at x.
+     - major
+     - A kit capacitor at x, sized with margin.
+     - loop bench follower_pm_deg (goal of 55 degrees at every corner, and part of both phase-margin rows); startup bench vs_ripple_mv
+   * - DR6
+     - A start-up leg keyed on node x cannot tell on from off, and a DC solve always finds the on state.
+     - major
+     - The leg senses the cell output against an iref-derived level, injects a bounded current while off, and turns off with its gate at a rail.
+     - startup bench from all nodes at zero at every corner and at 1.98 V; the planted fault that opens the leg must fail startup_r1
+   * - DR7
+     - The two ranges' lines cross where vs equals vtap, so lines chosen apart put range 0 about 3 C off after a range-1 trim.
+     - major
+     - Both nominal lines pass through one point of the tt run.
+     - function bench, both ranges (function_tt, function)
+   * - DR8
+     - The gain formula left the tap resistance out of the numerator, and a model fitted with a stiff tap would be far off.
+     - major for the model
+     - Formula corrected; the model's gain is to be fitted with the string attached.
+     - not built yet: the model bench (pending)
+   * - DR9
+     - With iref absent the output rested near the tap, a plausible body temperature.
+     - minor
+     - A pull that needs no bias drives vout to the top rail when vbn is dead; the vref tolerance goes in the datasheet.
+     - startup bench vout_no_iref_v (goal of at least 1.45 V) and settle_late_iref_us (goal of at most 200 us)
+   * - DR10
+     - The netlist form (nf, wide or narrow instances) moved vs and its corner shift by several mV.
+     - major
+     - The schematic is written as the layout's unit instances, repeated, with no nf, m= or mult=.
+     - device tables on the schematic's units; the extracted core is not drawn yet (pending)
+   * - DR11
+     - Without the follower, M1 sat within a few tens of mV of saturation at 1.62 V and vs moved 3.7 mV over the supply range.
+     - major
+     - The follower lifts x by one gate-source voltage, and M1 keeps 0.15 V above its saturation voltage at ss_cold.
+     - design point headroom column; supply bench at every corner; linearity bench at ss_cold
+   * - DR12
+     - A 10 um transmission gate at a 0.8 V tap measured 3.35 kOhm at ss_cold, moving the range-1 gain by 7 %.
+     - major
+     - Wide nfet_01v8_lvt tap switches and a range switch sized against the loop at ss_cold.
+     - trim bench at every corner; loop bench at ss_cold
+   * - DR13
+     - The kit's mismatch models carry no lvt-against-standard drift, and 6 mV on either type moves the reading by 16 to 23 C.
+     - major (product)
+     - A recorded skew run and a plain statement in the datasheet.
+     - not built yet: the skew make target (pending)
+   * - DR14
+     - The op-amp tail left saturation at the lowest vs.
+     - medium
+     - A tail with a low saturation voltage, vs kept at 0.75 V or more, and the margin printed.
+     - span and loop benches print the tail margin; linearity bench prints the lowest vs
+   * - DR15
+     - A floating decoder input settled near mid-rail, drew crowbar current and selected an undefined code.
+     - medium
+     - Weak pulls give every trim and range pin a default (code 16 in range 0).
+     - openpin bench (goal of at most 0.05 C from the driven code)
+   * - DR16
+     - Unmatched mobility exponents bent range 0 by about 3 C.
+     - major
+     - Units in bins whose exponents match; the design point prints each candidate's nonlinearity.
+     - linearity bench at every corner; design-point nonlinearity column
+   * - R2-1
+     - Both phase-margin rows judged the op-amp loop only, so a follower loop at 20 degrees would ship.
+     - major
+     - Each phase-margin row reports the lower of the op-amp margin in its range and the follower-loop margin.
+     - loop bench pm_r0_deg and pm_r1_deg at every corner; with the extracted core once the core is drawn
+   * - R2-2
+     - A swing limit read as the level where the gain stage saturates lets a clipped end output pass with a margin of 0.
+     - major
+     - A swing limit is where the op-amp input moves by 0.1 C of vs from its mid-range value, and it is compared with end outputs extrapolated from the linear gain stage.
+     - span bench swing_margin_v at ss_cold

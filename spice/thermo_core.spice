@@ -1,0 +1,4 @@
+.subckt thermo_core vdd vss iref vs vbn
+Xbias vdd vss iref vcn vcp vbn x vs cascode_bias
+Xcell vdd vss vs vcn vcp vbn x x thermo_cell
+.ends
