@@ -32,7 +32,7 @@ Xhold sample 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 set num_threads=1
 save v(vdd) v(vbn) v(out)
 
-* a transient from zero, since a failed operating point would fall back to one anyway
+* start from all nodes at zero so the solver cannot settle into a biased state
 tran 1u 200u uic
 let last_point = length(v(out)) - 1
 let vbn_level = v(vbn)[last_point]
