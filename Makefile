@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 
-.PHONY: all decoder tables typical test signoff check clean
+.PHONY: all decoder tables transfer typical test signoff check clean
 
 all: decoder
 
@@ -21,6 +21,10 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
 	$(PYTHON) tools/design_point.py --tables build/tables | tee build/tables/design_point.txt
+
+# constants of the nominal lines in benches/transfer.inc
+transfer: decoder
+	signoff sim benches/blocks/channel.toml transfer_fit --corner tt
 
 # the main job: the whole channel at typical
 typical: decoder

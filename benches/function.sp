@@ -99,18 +99,18 @@ let index = 0
 while index < 6
   let stop = 60u*(index + 1)
   let window = (time ge stop - 10u) and (time le stop)
-  let const.settled[index] = mean(v(vsample)*window)/mean(window)
+  let settled[index] = mean(v(vsample)*window)/mean(window)
   let index = index + 1
 end
 
 * reading errors; the best range 1 code is the trim result
 let reading = vector(6)
-let reading[0] = tx + (const.settled[0] - vx)/s1 - 37
-let reading[1] = tx + (const.settled[1] - vx)/s1 - 37
-let reading[2] = tx + (const.settled[2] - vx)/s1 - 37
-let reading[3] = tx + (const.settled[3] - vx)/s0 - 37
-let reading[4] = tx + (const.settled[4] - vx)/s0 - 37
-let reading[5] = tx + (const.settled[5] - vx)/s0 - 37
+let reading[0] = tx + (settled[0] - vx)/s1 - 37
+let reading[1] = tx + (settled[1] - vx)/s1 - 37
+let reading[2] = tx + (settled[2] - vx)/s1 - 37
+let reading[3] = tx + (settled[3] - vx)/s0 - 37
+let reading[4] = tx + (settled[4] - vx)/s0 - 37
+let reading[5] = tx + (settled[5] - vx)/s0 - 37
 let code = centre
 let error_r1 = reading[0]
 let error_r0 = reading[4]

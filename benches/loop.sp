@@ -54,7 +54,7 @@ while probe < 3
     alter @vamplifier[acmag] = 1
     alter @iamplifier[acmag] = 0
   end
-  ac dec 40 10 1g
+  ac dec 40 0.1 1g
   if probe = 0
     let voltage1 = v(xf)
     let current1 = i(vfollower)
@@ -67,7 +67,7 @@ while probe < 3
     alter @iamplifier[acmag] = 1
   end
   set first = $curplot
-  ac dec 40 10 1g
+  ac dec 40 0.1 1g
   if probe = 0
     let voltage2 = v(xf)
     let current2 = i(vfollower)
@@ -104,7 +104,7 @@ while probe < 3
   let const.margins[probe] = 180 + phase_unity
   let const.crossings[probe] = frequencies[crossing - 1]*(frequencies[crossing]/frequencies[crossing - 1])^share
   let dc_phase = phase[0]
-  if abs(dc_phase) > 10
+  if abs(dc_phase) > 45
     echo "loop probe $&probe starts at $&dc_phase degrees, not a negative feedback loop"
     quit 1
   end

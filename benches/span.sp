@@ -17,6 +17,7 @@ let target = 0
 let fraction = 0
 let trimmed = 0
 let margin = 10
+let tail_min = 10
 let rangeindex = 0
 
 * trim at 37 c from the two end codes
@@ -42,26 +43,26 @@ if trimmed > 31
 end
 alterparam code = $&trimmed
 
-* the swing limits are where the op-amp input moves by 0.1 c of vs away from
-* its value at mid-range, so a clipped end output cannot pass as a margin
+* a swing limit is where the output leaves the gain stage's mid-range line,
+* taken against vs, by 0.1 c; end outputs come from that line, so a clipped
+* end output cannot pass as a margin
 while rangeindex < 2
   alterparam rng = $&rangeindex
   reset
   if rangeindex = 0
-    dc temp -40 110 1
-    let temps = -40 + vector(151)
+    dc temp -30 100 2
+    let temps = -30 + 2*vector(66)
     let tcold = 0
     let thot = 70
   else
-    dc temp 0 70 0.5
-    let temps = 0.5*vector(141)
+    dc temp 5 65 1
+    let temps = 5 + vector(61)
     let tcold = 25
     let thot = 45
   end
   let npoints = length(temps)
   let vo = v(vout)
   let vsense = v(xdut.vs)
-  let difference = v(xdut.vs) - v(xdut.fb)
 
   * mid-range point, gain and sensitivity
   let middle = 0
@@ -74,7 +75,7 @@ while rangeindex < 2
   end
   let gain = (vo[middle + 2] - vo[middle - 2])/(vsense[middle + 2] - vsense[middle - 2])
   let tc = (vsense[middle + 2] - vsense[middle - 2])/(temps[middle + 2] - temps[middle - 2])
-  let departure = abs(difference - difference[middle])/abs(tc)
+  let departure = abs(vo - vo[middle] - gain*(vsense - vsense[middle]))/abs(gain*tc)
 
   * widest run around mid-range within 0.1 c
   let low = middle
@@ -110,6 +111,13 @@ while rangeindex < 2
   let vend_cold = vo[middle] + gain*(vsense[icold] - vsense[middle])
   let vend_hot = vo[middle] + gain*(vsense[ihot] - vsense[middle])
   let span = abs(vo[icold] - vo[ihot])
+
+  * op-amp tail voltage over 0 to 70 c, for its saturation margin
+  let inside = (temps ge 0) and (temps le 70)
+  let tail = vecmin(v(xdut.xamp.tail)*inside + 10*(1 - inside))
+  if tail < tail_min
+    let tail_min = tail
+  end
   let margin_top = vtop - vend_cold
   if vend_hot > vend_cold
     let margin_top = vtop - vend_hot
@@ -139,7 +147,7 @@ while rangeindex < 2
   end
   let rangeindex = rangeindex + 1
 end
-@TAILMARGIN@
+echo "tail_min_v = $&tail_min"
 echo "trim_code = $&trimmed"
 echo "swing_margin_v = $&margin"
 .endc

@@ -15,6 +15,8 @@ let tx = 0
 let vx = 0
 let slope = 0
 let best = 0
+let step_c = 0
+let step_min_c = 0
 let index = 0
 while index < 32
   alterparam code = $&index
