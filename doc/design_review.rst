@@ -100,5 +100,5 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - R2-2
      - A swing limit read as the level where the gain stage saturates lets a clipped end output pass with a margin of 0.
      - major
-     - A swing limit is where the op-amp input moves by 0.1 C of vs from its mid-range value, and it is compared with end outputs extrapolated from the linear gain stage.
+     - A swing limit is where the output leaves the gain stage's mid-range line (output against vs) by 0.1 C, and it is compared with end outputs extrapolated from that line. A clipped end then gives a negative margin (tested on a stand-in that clips).
      - span bench swing_margin_v at ss_cold
