@@ -1,5 +1,5 @@
-startup: 10 us ramp of supply and references from all nodes at zero
-.param code=16 rng=1 ramp=1 supply={vdd} current=2u delay=0
+startup: 10 us ramp of supply and references from all nodes at zero, and a start from the cell's off state
+.param code=16 rng=1 ramp=1 supply={vdd} current=2u delay=0 held=0
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 .include benches/transfer.inc
 .include benches/channel.inc
@@ -22,6 +22,9 @@ rtrim2 trim2_source trim2 1k
 rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 rrange range_source range 1k
+
+* the off state of the cell with the supply up: mirror gate and x at the rail, no current
+.ic v(xdut.xcore.x)={held*supply} v(xdut.xcore.xcell.g)={held*supply} v(xdut.vs)=0
 vcorner corner_vdd 0 {vdd}
 
 .control
@@ -38,14 +41,16 @@ let currentvalue = 0
 let delayvalue = 0
 let stop = 0
 let index = 0
-let settle = vector(4)
-let final = vector(5)
-let ripple = vector(4)
+let heldvalue = 0
+let rampvalue = 1
+let settle = vector(6)
+let final = vector(6)
+let ripple = vector(6)
 op
 let cornervdd = v(corner_vdd)
 
-* five runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent
-while index < 5
+* six runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state
+while index < 6
   let rangepin = 1
   let supplyvalue = cornervdd
   let currentvalue = 2e-6
@@ -64,10 +69,17 @@ while index < 5
   if index = 4
     let currentvalue = 0
   end
+  let heldvalue = 0
+  let rampvalue = 1
+  if index = 5
+    let heldvalue = 1
+    let rampvalue = 0
+  end
   alterparam rng = $&rangepin
   alterparam supply = $&supplyvalue
   alterparam current = $&currentvalue
   alterparam delay = $&delayvalue
+  alterparam held = 0
 
   * expected output from the operating point
   alterparam ramp = 0
@@ -80,12 +92,13 @@ while index < 5
   end
 
   * transient from all nodes at zero
-  alterparam ramp = 1
+  alterparam ramp = $&rampvalue
+  alterparam held = $&heldvalue
   reset
   save vsample xdut.vs
   tran 0.2u $&stop 0 0.5u uic
   let const.final[index] = v(vsample)[length(time) - 1]
-  if index < 4
+  if index ne 4
     let outside = abs(v(vsample) - expected) gt band
     let const.settle[index] = vecmax(outside*time) - delayvalue
     let late = time gt (delayvalue + 150e-6)
@@ -100,12 +113,14 @@ let settle_r0 = 1e6*const.settle[0]
 let settle_r1 = 1e6*const.settle[1]
 let settle_high = 1e6*const.settle[2]
 let settle_late = 1e6*const.settle[3]
+let settle_off = 1e6*const.settle[5]
 let ripple_mv = 1000*vecmax(const.ripple)
 let vout_no_iref = const.final[4]
 echo "settle_r0_us = $&settle_r0"
 echo "settle_r1_us = $&settle_r1"
 echo "settle_high_supply_us = $&settle_high"
 echo "settle_late_iref_us = $&settle_late"
+echo "settle_off_us = $&settle_off"
 echo "vs_ripple_mv = $&ripple_mv"
 echo "vout_no_iref_v = $&vout_no_iref"
 .endc

@@ -44,3 +44,38 @@ def run(bench, circuit, params=None, edits=()):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return code, figures, result.stdout + result.stderr
+
+
+def run_with_channel(bench, standin, params=None, edits=()):
+    """Run a whole channel bench with the channel and its load replaced by a stand-in."""
+    text = open(os.path.join(ROOT, "benches", bench)).read()
+    channel = ".include benches/channel.inc"
+    if channel not in text:
+        raise ValueError(f"{bench} does not include the channel")
+    text = text.replace(channel, open(os.path.join(ROOT, "tests", "cases", standin)).read())
+    text = re.sub(r"^\.include (benches/\S+)", lambda match: f".include {os.path.join(ROOT, match.group(1))}",
+                  text, flags=re.M)
+    for old, new in edits:
+        if old not in text:
+            raise ValueError(f"{old!r} is not in {bench}")
+        text = text.replace(old, new)
+    for name, value in (params or {}).items():
+        text = text.replace(".control", f".param {name}={value}\n.control", 1)
+    with tempfile.TemporaryDirectory(prefix="benchdeck_") as folder:
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True, timeout=300, env=dict(os.environ, vdd="1.8"))
+    log = result.stdout + result.stderr
+    code = result.returncode
+    if any(line.startswith("Error") for line in log.splitlines()):
+        code = code or 1
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return code, figures, log

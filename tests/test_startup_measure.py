@@ -18,6 +18,8 @@ def test_known_settling():
     assert figures["settle_r0_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["vout_no_iref_v"] == pytest.approx(0, abs=1e-3)
+    # the off-state run starts with its sources up, so the rc sees a step
+    assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
 
 def test_slow_output_reads_unsettled():

@@ -1,6 +1,15 @@
 startup stand-in: the output follows iref through a 20 us rc
-.param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u
+.param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0
+.subckt cell input
+vmirror g 0 0
+rinput input 0 1e12
+.ends cell
+.subckt core input
+vx x 0 0
+xcell input cell
+.ends core
 .subckt standin in out
+xcore in core
 bvs vs 0 v = v(in)
 bdrive drive 0 v = v(in)
 rout drive out 20k

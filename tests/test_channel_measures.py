@@ -1,0 +1,74 @@
+import pytest
+
+from benchdeck import run_with_channel
+
+# the stand-in reads 1.0906 - 0.023876 * code volts in range 1 at 37 C
+STEP_C = 0.023876/0.044299
+
+
+def test_untrimmed():
+    code, figures, log = run_with_channel("untrimmed.sp", "channel_ideal.cir")
+    assert code == 0, log
+    assert figures["code_needed"] == pytest.approx(14.952, abs=0.01)
+    assert figures["error_c"] == pytest.approx(0.29526, abs=0.002)
+    assert figures["vtap_v"] == pytest.approx(0.8122 + 0.000508*16, abs=1e-6)
+    assert figures["cell_drive_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_trim():
+    code, figures, log = run_with_channel("trim.sp", "channel_ideal.cir")
+    assert code == 0, log
+    assert figures["step_c"] == pytest.approx(STEP_C, rel=1e-3)
+    assert figures["step_min_c"] == pytest.approx(STEP_C, rel=1e-3)
+    assert figures["best_code"] == 15
+    # cold end reads low, hot end reads high: the stand-in's slope is steeper than the nominal line
+    assert figures["error_25_c"] == pytest.approx(-0.97677, abs=0.002)
+    assert figures["error_45_c"] == pytest.approx(0.69415, abs=0.002)
+    assert figures["error_c"] == pytest.approx(0.97677, abs=0.002)
+
+
+def test_supply():
+    code, figures, log = run_with_channel("supply.sp", "channel_ideal.cir", params={"supplygain": 0.0005})
+    assert code == 0, log
+    assert figures["shift_c"] == pytest.approx(48*0.0005*0.36/0.044299, rel=1e-3)
+    assert figures["leg_gate_mv"] == pytest.approx(5, abs=1e-3)
+
+
+def test_function():
+    code, figures, log = run_with_channel("function.sp", "channel_ideal.cir")
+    assert code == 0, log
+    assert figures["trim_code"] == 15
+    assert figures["r1_error_c"] == pytest.approx(0.02578, abs=0.003)
+    assert figures["r0_error_c"] == pytest.approx(0.14225, abs=0.003)
+    assert figures["error_c"] == pytest.approx(0.14225, abs=0.003)
+
+
+def test_power():
+    code, figures, log = run_with_channel("power.sp", "channel_ideal.cir")
+    assert code == 0, log
+    # 50 uA at 1.8 V, 10 uA at 1.2 V and 2 uA into 300 kOhm
+    assert figures["supply_uw"] == pytest.approx(90, rel=0.01)
+    assert figures["reference_uw"] == pytest.approx(12, rel=0.01)
+    assert figures["iref_uw"] == pytest.approx(1.2, rel=0.01)
+    assert figures["total_uw"] == pytest.approx(103.2, rel=0.01)
+
+
+def test_open_pins():
+    code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir")
+    assert code == 0, log
+    assert figures["open_pin_c"] < 1e-6
+    # the stand-in is a straight line
+    assert figures["r0_inl_c"] < 1e-6
+
+
+def test_open_pin_with_wrong_pull():
+    code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir", params={"pullup3": 1})
+    assert code == 0, log
+    # code 24 instead of 16 in range 0
+    assert figures["all_open_c"] == pytest.approx(8*0.000508*13/0.013005, rel=1e-3)
+
+
+def test_missing_tap_fails():
+    code, figures, log = run_with_channel("untrimmed.sp", "channel_ideal.cir",
+                                          edits=[("v(xdut.vtap)", "v(xdut.nothing)")])
+    assert code != 0 or "vtap_v" not in figures, log

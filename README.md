@@ -1,0 +1,56 @@
+# Dolmen-thermo
+
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.92 mV/C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm.
+
+    Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
+
+    iref --> cascode_bias --vcn,vcp,vbn--> thermo_cell --Vs--> (+) opamp ---+--> vout --1k--2p--> ADC
+                 (start-up leg)            (thermo_core)         (-)        |
+    vref --> trim_string --32 taps--> tap_mux --Vtap--> gain_ladder <-------+
+    trim[4:0], range --> pin_pulls, trim_decoder --sel[31:0], rsel, rselb--> tap_mux, gain_ladder
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+
+RESULTS_TABLE
+
+Rows still open, and parts not built yet, are listed in `signoff/pending` with their reasons. The range-0 nonlinearity misses its limit at every corner (2.1 to 2.4 C against 0.8 C), and doc/design_notes.rst records the attempts so far. The Verilog-A model, the logic bench and flow, the drawn core and three planted faults are not built yet.
+
+## Pins
+
+| pin | direction | level | default when open |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | supply | 0 V | |
+| vref | input | 1.2 V reference, about 10 uA into the string | |
+| iref | input | 2 uA reference current into the pin | with iref missing, vout goes to the top rail (1.6 V or more) |
+| trim0 to trim4 | input | CMOS levels, static | code 16 (trim4 high, the others low) |
+| range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
+| vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
+
+The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.685 of vref, so each mV of vref error moves the tap by 0.685 mV and uses about 1.35 trim codes of 0.508 mV. The design point leaves 1.9 C (about 3.5 codes) of the trim range at the worst corner after the corner shift and three sigma of mismatch (tools/design_point.py, schematic with ideal bias), so vref must hold within about 2.5 mV (0.2 %) of 1.2 V.
+
+The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (35 C, 0.8222 V) with slopes of -13.005 mV/C in range 0 and -44.299 mV/C in range 1 (`make transfer`, tt, schematic). A reading is 35 C + (Vout - 0.8222 V) / slope.
+
+## Using the project
+
+The project needs ngspice, Yosys, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and the installed sign-off command `signoff`. The sign-off command is the project's sign-off. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means every failing item is on the pending list.
+
+    make typical      # the main job: the whole channel at tt, trim and reading of both ranges
+    make check        # the test command: build the decoder netlist, run the tests, then signoff run on every configuration
+
+`make tables` rebuilds the device tables and the design point, `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. CI_TIME
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| spice | one subcircuit a block; `thermo_channel.spice` and `thermo_core.spice` are the levels above |
+| rtl | the trim decoder and its synthesis script |
+| benches | the channel benches of the sign-off run, the nominal lines and the pin drive |
+| benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C` |
+| tools | table and design-point scripts, netlist generators, the decoder netlist writer |
+| tests | tests of the project's own measurements and scripts; `tests/cases` holds their inputs, `tests/faults` the planted faults |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design notes, design review |
