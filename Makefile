@@ -11,7 +11,7 @@ all: decoder
 
 decoder: $(DECODER)
 
-$(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py
+$(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tools/netlist_text.py
 	mkdir -p build/trim_decoder
 	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \

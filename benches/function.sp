@@ -47,7 +47,7 @@ set num_threads=1
 
 * scalars kept across analyses live in the const plot
 setplot const
-let ends = vector(2)
+let ends = vector(2)*0
 let tx = 0
 let vx = 0
 let s0 = 0
@@ -94,7 +94,7 @@ reset
 option temp=37
 save vsample vout
 tran 0.1u 360u
-let settled = vector(6)
+let settled = vector(6)*0
 let index = 0
 while index < 6
   let stop = 60u*(index + 1)
@@ -104,7 +104,7 @@ while index < 6
 end
 
 * reading errors; the best range 1 code is the trim result
-let reading = vector(6)
+let reading = vector(6)*0
 let reading[0] = tx + (settled[0] - vx)/s1 - 37
 let reading[1] = tx + (settled[1] - vx)/s1 - 37
 let reading[2] = tx + (settled[2] - vx)/s1 - 37

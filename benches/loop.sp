@@ -34,12 +34,19 @@ set num_threads=1
 
 * scalars kept across analyses live in the const plot
 setplot const
-let margins = vector(3)
-let crossings = vector(3)
+let margins = vector(3)*0
+let crossings = vector(3)*0
 let probe = 0
 
 * probe 0 is the follower loop, probes 1 and 2 the op-amp loop in ranges 0 and 1
 let probe = 0
+let vout_corner = 0
+
+* output at the corner's own temperature, then every loop at 37 c, where range 1
+* sits inside its output window; the corner still sets process, supply and passives
+op
+let vout_corner = v(vout)
+echo "vout_corner_v = $&vout_corner"
 while probe < 3
   if probe = 2
     alterparam rng = 1
@@ -47,6 +54,7 @@ while probe < 3
     alterparam rng = 0
   end
   reset
+  option temp=37
   if probe = 0
     alter @vfollower[acmag] = 1
     alter @ifollower[acmag] = 0

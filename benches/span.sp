@@ -9,7 +9,7 @@ set num_threads=1
 
 * scalars kept across analyses live in the const plot
 setplot const
-let ends = vector(2)
+let ends = vector(2)*0
 let tx = 0
 let vx = 0
 let s1 = 0

@@ -43,9 +43,9 @@ let stop = 0
 let index = 0
 let heldvalue = 0
 let rampvalue = 1
-let settle = vector(6)
-let final = vector(6)
-let ripple = vector(6)
+let settle = vector(6)*0
+let final = vector(6)*0
+let ripple = vector(6)*0
 op
 let cornervdd = v(corner_vdd)
 
@@ -98,7 +98,10 @@ while index < 6
   save vsample xdut.vs
   tran 0.2u $&stop 0 0.5u uic
   let const.final[index] = v(vsample)[length(time) - 1]
-  if index ne 4
+  * with iref absent the output only has to leave the window
+  if index = 4
+    let const.settle[index] = 0
+  else
     let outside = abs(v(vsample) - expected) gt band
     let const.settle[index] = vecmax(outside*time) - delayvalue
     let late = time gt (delayvalue + 150e-6)
@@ -110,18 +113,38 @@ while index < 6
 end
 
 let settle_r0 = 1e6*const.settle[0]
-let settle_r1 = 1e6*const.settle[1]
 let settle_high = 1e6*const.settle[2]
 let settle_late = 1e6*const.settle[3]
 let settle_off = 1e6*const.settle[5]
+
+* range 1 settles by the worst of its ramps: corner supply, 1.98 v, and iref 100 us late
+let settle_ramp = 1e6*const.settle[1]
+let settle_r1 = settle_ramp
+if settle_high > settle_r1
+  let settle_r1 = settle_high
+end
+if settle_late > settle_r1
+  let settle_r1 = settle_late
+end
 let ripple_mv = 1000*vecmax(const.ripple)
 let vout_no_iref = const.final[4]
 echo "settle_r0_us = $&settle_r0"
 echo "settle_r1_us = $&settle_r1"
+echo "settle_r1_ramp_us = $&settle_ramp"
 echo "settle_high_supply_us = $&settle_high"
 echo "settle_late_iref_us = $&settle_late"
 echo "settle_off_us = $&settle_off"
 echo "vs_ripple_mv = $&ripple_mv"
 echo "vout_no_iref_v = $&vout_no_iref"
+
+* a cell that stays in its off state, or a dead bias that reads in range, fails the bench
+if settle_off > 200
+  echo "the cell did not leave its off state within 200 us"
+  quit 1
+end
+if vout_no_iref < 1.45
+  echo "with iref absent vout rests at $&vout_no_iref V, inside the output window"
+  quit 1
+end
 .endc
 .end

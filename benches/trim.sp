@@ -10,7 +10,7 @@ set num_threads=1
 
 * scalars kept across analyses live in the const plot
 setplot const
-let vcode = vector(32)
+let vcode = vector(32)*0
 let tx = 0
 let vx = 0
 let slope = 0

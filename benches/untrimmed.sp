@@ -10,8 +10,8 @@ set num_threads=1
 
 * scalars kept across analyses live in the const plot
 setplot const
-let vcode = vector(3)
-let codes = vector(3)
+let vcode = vector(3)*0
+let codes = vector(3)*0
 let codes[1] = 31
 let codes[2] = 16
 let index = 0

@@ -8,6 +8,29 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def execute(text):
+    with tempfile.TemporaryDirectory(prefix="benchdeck_") as folder:
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+    log = result.stdout + result.stderr
+
+    # ngspice goes on after an error in a control script, so an error line fails the run
+    code = result.returncode
+    if any(line.startswith("Error") for line in log.splitlines()):
+        code = code or 1
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return code, figures, log
+
+
 def control_section(bench):
     text = open(os.path.join(ROOT, "benches", bench)).read()
     start = text.index(".control")
@@ -26,24 +49,7 @@ def run(bench, circuit, params=None, edits=()):
     for name, value in (params or {}).items():
         lines.append(f".param {name}={value}")
     lines += [control, ".end", ""]
-    with tempfile.TemporaryDirectory(prefix="benchdeck_") as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines))
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=300)
-    # ngspice goes on after an error in a control script, so an error line fails the run
-    code = result.returncode
-    if any(line.startswith("Error") for line in (result.stdout + result.stderr).splitlines()):
-        code = code or 1
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return code, figures, result.stdout + result.stderr
+    return execute("\n".join(lines))
 
 
 def run_with_channel(bench, standin, params=None, edits=()):
@@ -61,21 +67,4 @@ def run_with_channel(bench, standin, params=None, edits=()):
         text = text.replace(old, new)
     for name, value in (params or {}).items():
         text = text.replace(".control", f".param {name}={value}\n.control", 1)
-    with tempfile.TemporaryDirectory(prefix="benchdeck_") as folder:
-        path = os.path.join(folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n")
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=300, env=dict(os.environ, vdd="1.8"))
-    log = result.stdout + result.stderr
-    code = result.returncode
-    if any(line.startswith("Error") for line in log.splitlines()):
-        code = code or 1
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return code, figures, log
+    return execute(text)

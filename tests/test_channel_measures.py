@@ -54,18 +54,22 @@ def test_power():
 
 
 def test_open_pins():
-    code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir")
+    code, figures, log = run_with_channel("supply.sp", "channel_ideal.cir")
     assert code == 0, log
     assert figures["open_pin_c"] < 1e-6
-    # the stand-in is a straight line
-    assert figures["r0_inl_c"] < 1e-6
 
 
 def test_open_pin_with_wrong_pull():
-    code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir", params={"pullup3": 1})
-    assert code == 0, log
-    # code 24 instead of 16 in range 0
+    code, figures, log = run_with_channel("supply.sp", "channel_ideal.cir", params={"pullup3": 1})
+    # code 24 instead of 16 in range 0 stops the bench
+    assert code != 0
     assert figures["all_open_c"] == pytest.approx(8*0.000508*13/0.013005, rel=1e-3)
+
+
+def test_straight_line_has_no_nonlinearity():
+    code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir")
+    assert code == 0, log
+    assert figures["r0_inl_c"] < 1e-6
 
 
 def test_missing_tap_fails():

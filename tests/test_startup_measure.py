@@ -11,24 +11,42 @@ def settle_us(band, tau=20e-6, ramp=10e-6, final=1.0):
     return 1e6*(ramp + tau*math.log(error/band))
 
 
+# the stand-in has no dead-bias pull, so its check is taken out where settling is under test
+NO_DEAD_BIAS_CHECK = [("if vout_no_iref < 1.45", "if vout_no_iref < -1")]
+
+
 def test_known_settling():
-    code, figures, log = run("startup.sp", "startup_rc.cir")
+    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log
     assert figures["settle_r1_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["settle_r0_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["vout_no_iref_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["vs_ripple_mv"] == pytest.approx(0, abs=1e-6)
     # the off-state run starts with its sources up, so the rc sees a step
     assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
 
 def test_slow_output_reads_unsettled():
-    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"})
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"},
+                             edits=NO_DEAD_BIAS_CHECK + [("if settle_off > 200", "if settle_off > 1e9")])
     assert code == 0, log
     assert figures["settle_r1_us"] > 250
 
 
+def test_slow_start_from_off_state_stops_the_bench():
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
+    assert code != 0
+    assert "did not leave its off state" in log
+
+
+def test_dead_bias_in_range_stops_the_bench():
+    code, figures, log = run("startup.sp", "startup_rc.cir")
+    assert code != 0
+    assert "inside the output window" in log
+
+
 def test_missing_output_fails():
     code, figures, log = run("startup.sp", "startup_rc.cir",
-                             edits=[("v(vsample)", "v(nothing)")])
+                             edits=NO_DEAD_BIAS_CHECK + [("v(vsample)", "v(nothing)")])
     assert code != 0 or "settle_r1_us" not in figures, log

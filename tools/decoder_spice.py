@@ -9,6 +9,8 @@ import json
 import re
 import sys
 
+from netlist_text import write_netlist
+
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -135,14 +137,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--top", default="trim_decoder")
     args = parser.parse_args(argv)
-    try:
-        text = convert(args.netlist, args.library, args.top)
-    except NetlistError as error:
-        print(f"decoder_spice: {error}", file=sys.stderr)
-        return 2
-    with open(args.output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_netlist("decoder_spice", lambda: convert(args.netlist, args.library, args.top), args.output, (NetlistError,))
 
 
 if __name__ == "__main__":

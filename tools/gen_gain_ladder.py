@@ -7,6 +7,8 @@ the range-0 node BELOW_RANGE0 units up, and out TOTAL units up.
 import argparse
 import sys
 
+from netlist_text import junction, write_netlist
+
 UNIT_W = 1
 UNIT_L = 4
 BELOW_RANGE1 = 8
@@ -14,12 +16,6 @@ BELOW_RANGE0 = 68
 TOTAL = 1077
 SWITCH_W = 4
 SWITCH_L = 0.15
-
-
-def junction(width):
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
 def node(index, total):
@@ -61,14 +57,7 @@ def main(argv=None):
     parser.add_argument("--total", type=int, default=TOTAL)
     parser.add_argument("--output", default="spice/gain_ladder.spice")
     args = parser.parse_args(argv)
-    try:
-        text = netlist(args.below_range1, args.below_range0, args.total)
-    except ValueError as error:
-        print(f"gen_gain_ladder: {error}", file=sys.stderr)
-        return 2
-    with open(args.output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_netlist("gen_gain_ladder", lambda: netlist(args.below_range1, args.below_range0, args.total), args.output, (ValueError,))
 
 
 if __name__ == "__main__":

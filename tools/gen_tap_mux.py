@@ -3,16 +3,12 @@
 import argparse
 import sys
 
+from netlist_text import junction, write_netlist
+
 TAPS = 32
 UNIT_W = 10
 UNIT_L = 0.15
 UNITS = 4
-
-
-def junction(width):
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
 def netlist(units):
@@ -41,14 +37,7 @@ def main(argv=None):
     parser.add_argument("--units", type=int, default=UNITS)
     parser.add_argument("--output", default="spice/tap_mux.spice")
     args = parser.parse_args(argv)
-    try:
-        text = netlist(args.units)
-    except ValueError as error:
-        print(f"gen_tap_mux: {error}", file=sys.stderr)
-        return 2
-    with open(args.output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_netlist("gen_tap_mux", lambda: netlist(args.units), args.output, (ValueError,))
 
 
 if __name__ == "__main__":

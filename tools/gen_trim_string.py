@@ -8,6 +8,8 @@ plus one shorter resistor each that puts the centre on target.
 import argparse
 import sys
 
+from netlist_text import write_netlist
+
 SHEET = 325.0
 HEAD = 345.83
 HEAD_OFFSET = 0.1558
@@ -117,14 +119,7 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=STEP, help="fine step in volts")
     parser.add_argument("--output", default="spice/trim_string.spice")
     args = parser.parse_args(argv)
-    try:
-        text = netlist(args.vref, args.current, args.centre, args.step)
-    except ValueError as error:
-        print(f"gen_trim_string: {error}", file=sys.stderr)
-        return 2
-    with open(args.output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_netlist("gen_trim_string", lambda: netlist(args.vref, args.current, args.centre, args.step), args.output, (ValueError,))
 
 
 if __name__ == "__main__":

@@ -6,10 +6,3 @@ bout out 0 v = 0.8 - 0.013*(temper - 35) + 1e-5*(temper - 35)*(temper - 35)
 .ends standin
 xdut vout standin
 rload vout 0 1meg
-vtransfer_s0 transfer_s0 0 -0.013
-rtrim0 vout 0 1e12
-rtrim1 vout 0 1e12
-rtrim2 vout 0 1e12
-rtrim3 vout 0 1e12
-rtrim4 vout 0 1e12
-rrange vout 0 1e12
