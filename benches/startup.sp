@@ -117,7 +117,9 @@ let settle_high = 1e6*const.settle[2]
 let settle_late = 1e6*const.settle[3]
 let settle_off = 1e6*const.settle[5]
 
-* range 1 settles by the worst of its ramps: corner supply, 1.98 v, and iref 100 us late
+* range 1 settles by the worst of its start-up cases: ramps at the corner supply and
+* at 1.98 v, iref 100 us late, and a start from the cell's off state, the one case
+* that needs the start-up leg
 let settle_ramp = 1e6*const.settle[1]
 let settle_r1 = settle_ramp
 if settle_high > settle_r1
@@ -125,6 +127,9 @@ if settle_high > settle_r1
 end
 if settle_late > settle_r1
   let settle_r1 = settle_late
+end
+if settle_off > settle_r1
+  let settle_r1 = settle_off
 end
 let ripple_mv = 1000*vecmax(const.ripple)
 let vout_no_iref = const.final[4]
@@ -137,11 +142,7 @@ echo "settle_off_us = $&settle_off"
 echo "vs_ripple_mv = $&ripple_mv"
 echo "vout_no_iref_v = $&vout_no_iref"
 
-* a cell that stays in its off state, or a dead bias that reads in range, fails the bench
-if settle_off > 200
-  echo "the cell did not leave its off state within 200 us"
-  quit 1
-end
+* a dead bias that reads in range fails the bench
 if vout_no_iref < 1.45
   echo "with iref absent vout rests at $&vout_no_iref V, inside the output window"
   quit 1

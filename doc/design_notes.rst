@@ -178,7 +178,7 @@ Range-0 curvature
    3. Lower w1 (candidates q and r): 0.29 to 1.65 C, but Vs falls to 0.67 to 0.74 V, below the op-amp input floor, and the trim closure fails by up to 2.8 C.
 
 Start-up without the leg
-   The 7.2 pF at x holds x low while the supply ramps, so the mirror conducts early and the cell starts from all nodes at zero even with the start-up leg cut. A cut leg therefore cannot fail the ramp rows. From the cell's zero-current state (x and the mirror gate at the rail, Vs at 0) the cell stays off without the leg (Vs 31 mV after 300 us at tt) and settles in about 100 us with it. The ``startup_off`` bench runs that case, and the planted leg fault is aimed at it.
+   The 7.2 pF at x holds x low while the supply ramps, so the mirror conducts early and the cell starts from all nodes at zero even with the start-up leg cut (76 us at tt with the leg cut, in a run of the startup bench on a patched copy). A cut leg therefore does not move the ramp figures. From the cell's zero-current state (x and the mirror gate at the rail, Vs at 0, supply up) the cell stays off without the leg (Vs 31 mV after 300 us at tt) and settles in about 100 us with it. The startup bench runs that case too, and the range-1 start-up row takes the worst of it and the ramp cases, so the planted leg fault fails startup_r1. A bench that stops with an error does not count as a caught fault, and the sign-off run's goals can bound only the figures of specification rows, so the off-state case could not stand apart as a goal.
 
 Op-amp swing at ss_cold
    The first op-amp swung to 1.362 V at ss_cold, 12 mV above the top of the output window. Three load stacks and three second-stage source units at the same current density raised it to 1.399 V.
@@ -202,4 +202,7 @@ Slow closed-loop DC sweeps
    Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
 
 Bench faults
-   Several bench faults were met and fixed: vectors made inside a control loop were lost at the next analysis (persistent values now live in the const plot), ``>`` in a ``let`` was read as output redirection, a failed measure of an unsaved vector wrote 0, and a deck's own ``.temp`` is refused by the sign-off run (points at 37 C are one-step temperature sweeps from 37 C, and the function transient sets 37 C after its search).
+   Several bench faults were met and fixed: vectors made inside a control loop were lost at the next analysis (persistent values now live in the const plot), ``>`` in a ``let`` was read as output redirection, a failed measure of an unsaved vector wrote 0, and a deck's own ``.temp`` is refused by the sign-off run (points at 37 C are one-step temperature sweeps from 37 C, and the function transient sets 37 C after its search). ``vector(n)`` holds 0 to n-1, not zeros, which gave a start-up ripple of 4 V in a stand-in test until every such vector was multiplied by 0.
+
+Loop bench out of range
+   At ss_cold (0 C) and ff_hot (70 C) range 1 sits far outside its output window, so the op-amp saturated and its loop gain read -49 dB with no unity crossing. The loop bench now prints the output at the corner's temperature and then measures every loop with the die at 37 C, while the corner still sets process, supply and passives.

@@ -36,12 +36,12 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - The follower-driven mirror is a local loop that oscillated without a capacitor at x.
      - major
      - A kit capacitor at x, sized with margin.
-     - loop bench follower_pm_deg (goal of 55 degrees at every corner, and part of both phase-margin rows); startup bench vs_ripple_mv
+     - loop bench follower_pm_deg, which both phase-margin rows take as their lower bound at every corner; startup bench vs_ripple_mv
    * - DR6
      - A start-up leg keyed on node x cannot tell on from off, and a DC solve always finds the on state.
      - major
      - The leg senses the cell output against an iref-derived level, injects a bounded current while off, and turns off with its gate at a rail.
-     - startup bench from all nodes at zero at every corner and at 1.98 V; the planted fault that opens the leg must fail startup_r1
+     - startup bench from all nodes at zero at every corner and at 1.98 V, and from the cell's off state, which startup_r1 takes as one of its cases; the planted fault that opens the leg fails startup_r1
    * - DR7
      - The two ranges' lines cross where vs equals vtap, so lines chosen apart put range 0 about 3 C off after a range-1 trim.
      - major
@@ -56,7 +56,7 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - With iref absent the output rested near the tap, a plausible body temperature.
      - minor
      - A pull that needs no bias drives vout to the top rail when vbn is dead; the vref tolerance goes in the datasheet.
-     - startup bench vout_no_iref_v (goal of at least 1.45 V) and settle_late_iref_us (goal of at most 200 us)
+     - startup bench: the run with iref absent stops the bench unless vout rests at 1.45 V or more, and the run with iref 100 us late is part of startup_r1
    * - DR10
      - The netlist form (nf, wide or narrow instances) moved vs and its corner shift by several mV.
      - major
@@ -86,7 +86,7 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - A floating decoder input settled near mid-rail, drew crowbar current and selected an undefined code.
      - medium
      - Weak pulls give every trim and range pin a default (code 16 in range 0).
-     - openpin bench (goal of at most 0.05 C from the driven code)
+     - supply bench: open pins stop the bench unless they read within 0.05 C of code 16 driven in range 0
    * - DR16
      - Unmatched mobility exponents bent range 0 by about 3 C.
      - major

@@ -18,6 +18,7 @@ NO_DEAD_BIAS_CHECK = [("if vout_no_iref < 1.45", "if vout_no_iref < -1")]
 def test_known_settling():
     code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log
+    # the worst range 1 case is the ramp, since the off-state run sees a plain step
     assert figures["settle_r1_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["settle_r0_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
@@ -28,16 +29,10 @@ def test_known_settling():
 
 
 def test_slow_output_reads_unsettled():
-    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"},
-                             edits=NO_DEAD_BIAS_CHECK + [("if settle_off > 200", "if settle_off > 1e9")])
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log
     assert figures["settle_r1_us"] > 250
-
-
-def test_slow_start_from_off_state_stops_the_bench():
-    code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
-    assert code != 0
-    assert "did not leave its off state" in log
+    assert figures["settle_off_us"] > 250
 
 
 def test_dead_bias_in_range_stops_the_bench():

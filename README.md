@@ -11,9 +11,28 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The benches that read at 37 C set the die temperature themselves, and the loop bench measures both loops at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reading error at 37 C after the in-circuit trim, both ranges (function) | 0.6 C at tt, 1.2 C | 0.220 C | 0.169 C | 0.312 C |
+| range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 2.26 C, missed | 2.06 C, missed | 2.43 C, missed |
+| largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.550 C | 0.540 C | 0.560 C |
+| error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.230 C | 0.210 C | 0.234 C |
+| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.5 +- 5.5 | 19.6 +- 5.5 | 11.5 +- 5.4 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.99 C | 0.98 C | 0.99 C |
+| output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.078 C | 0.091 C | 0.080 C |
+| output span, range 0 (span) | at least 0.8 V | 0.910 V | 0.908 V | 0.912 V |
+| output span, range 1 (span) | at least 0.8 V | 0.886 V | 0.877 V | 0.891 V |
+| end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.202 V | 0.088 V | 0.200 V |
+| phase margin, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 65.2 deg | 72.4 deg | 58.1 deg |
+| op-amp loop alone, range 0 and range 1 (loop) | | 72.6 and 85.1 deg | 73.4 and 85.3 deg | 71.6 and 84.7 deg |
+| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 49.9 us | 51.5 us | 49.7 us |
+| the same, range 1, worst of the ramps and the off-state start (startup) | 200 us | 98.4 us | 62.9 us | 14.9 us |
+| vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.978 V |
+| power from the supply and both references (power) | 80 uW at tt | 48.2 uW | | |
+
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 75.9, 70.7, 75.1 and 98.4 us). The run behind this table took the worst of the first three for the row and printed the off-state figure beside it; the bench now folds the off-state start into the row. The phase-margin rows are set by the follower loop at every corner.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending` with their reasons. The range-0 nonlinearity misses its limit at every corner (2.1 to 2.4 C against 0.8 C), and doc/design_notes.rst records the attempts so far. The Verilog-A model, the logic bench and flow, the drawn core and three planted faults are not built yet.
 
@@ -40,7 +59,7 @@ The project needs ngspice, Yosys, the SKY130 kit under `PDK_ROOT`, Python 3 with
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables and the design point, `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. CI_TIME
+`make tables` rebuilds the device tables and the design point, `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. One whole sign-off run took 15.5 minutes on 8 cores.
 
 ## Layout of the repository
 
