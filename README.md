@@ -11,7 +11,7 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The benches that read at 37 C set the die temperature themselves, and the loop bench measures both loops at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` (within `.ci/run` on a clean clone) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The benches that read at 37 C set the die temperature themselves, and the loop bench measures both loops at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.978 V |
 | power from the supply and both references (power) | 80 uW at tt | 48.2 uW | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 75.9, 70.7, 75.1 and 98.4 us). The run behind this table took the worst of the first three for the row and printed the off-state figure beside it; the bench now folds the off-state start into the row. The phase-margin rows are set by the follower loop at every corner.
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 75.9, 70.7, 75.1 and 98.4 us). The phase-margin rows are set by the follower loop at every corner.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending` with their reasons. The range-0 nonlinearity misses its limit at every corner (2.1 to 2.4 C against 0.8 C), and doc/design_notes.rst records the attempts so far. The Verilog-A model, the logic bench and flow, the drawn core and three planted faults are not built yet.
 
@@ -59,7 +59,7 @@ The project needs ngspice, Yosys, the SKY130 kit under `PDK_ROOT`, Python 3 with
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables and the design point, `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. One whole sign-off run took 15.5 minutes on 8 cores.
+`make tables` rebuilds the device tables and the design point, `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. A whole `.ci/run` took 16 minutes (968 s) on 8 cores, most of it the sign-off run.
 
 ## Layout of the repository
 
