@@ -6,14 +6,6 @@ linearity: range 0 against its end-point line over 0 to 70 c
 
 .control
 set num_threads=1
-
-* scalars kept across analyses live in the const plot
-setplot const
-let inl = 0
-let vcold = 0
-let vhot = 0
-let vs_min = 0
-let cell_drive_v = 0
 dc temp 0 70 2
 
 * end-point line
@@ -24,6 +16,7 @@ let temps = 2*vector(npoints)
 let line = vcold + (vhot - vcold)*(temps - temps[0])/(temps[npoints - 1] - temps[0])
 let inl = vecmax(abs(v(vout) - line))*70/abs(vhot - vcold)
 let vs_min = vecmin(v(xdut.vs))
+
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
 let drive = v(vdd) - v(xdut.xcore.xcell.g)
 let cell_drive_v = vecmin(drive)

@@ -11,7 +11,6 @@ set num_threads=1
 setplot const
 let driven = 0
 let all_open_c = 0
-let shift_c = 0
 
 * supply sweep nested in a one-step temperature sweep from 37 c
 dc vsupply 1.62 1.98 0.02 temp 37 38 1
@@ -20,10 +19,12 @@ let vo = v(vout)[0,18]
 let vsense = v(xdut.vs)[0,18]
 let shift_c = (vecmax(vo) - vecmin(vo))/abs(slope)
 let vs_shift_mv = 1000*(vecmax(vsense) - vecmin(vsense))
+
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
 let drive = v(vdd) - v(xdut.xcore.xcell.g)
 let cell_drive_v = vecmin(drive)
 echo "cell_drive_v = $&cell_drive_v"
+
 * the start-up switch gate; near vss the leg carries leakage only
 let leg_gate_mv = 1000*vecmax(v(xdut.xcore.xbias.sd))
 echo "leg_gate_mv = $&leg_gate_mv"
