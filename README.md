@@ -19,8 +19,8 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 2.26 C, missed | 2.06 C, missed | 2.43 C, missed |
 | largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.550 C | 0.540 C | 0.560 C |
 | error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.230 C | 0.210 C | 0.234 C |
-| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.5 +- 5.5 | 19.6 +- 5.5 | 11.5 +- 5.4 |
-| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.99 C | 0.98 C | 0.99 C |
+| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.5 +- 5.6 | 19.6 +- 5.6 | 11.5 +- 5.5 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.01 C | 1.00 C | 1.01 C |
 | output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.078 C | 0.091 C | 0.080 C |
 | output span, range 0 (span) | at least 0.8 V | 0.910 V | 0.908 V | 0.912 V |
 | output span, range 1 (span) | at least 0.8 V | 0.886 V | 0.877 V | 0.891 V |
