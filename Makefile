@@ -1,4 +1,7 @@
 PYTHON ?= python3
+# a failing step before a pipe (design_point.py | tee) fails the recipe
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 export TMPDIR := /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
@@ -21,6 +24,7 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables
 	$(PYTHON) tools/design_point.py --tables build/tables | tee build/tables/design_point.txt
+	$(PYTHON) tools/plot_vs.py --tables build/tables --output doc/vs_temperature.png
 
 # constants of the nominal lines in benches/transfer.inc
 transfer: decoder

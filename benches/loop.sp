@@ -112,7 +112,7 @@ while probe < 3
   let const.margins[probe] = 180 + phase_unity
   let const.crossings[probe] = frequencies[crossing - 1]*(frequencies[crossing]/frequencies[crossing - 1])^share
   let dc_phase = phase[0]
-  if abs(dc_phase) > 45
+  if abs(dc_phase) > 10
     echo "loop probe $&probe starts at $&dc_phase degrees, not a negative feedback loop"
     quit 1
   end

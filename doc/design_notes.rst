@@ -202,7 +202,7 @@ Slow closed-loop DC sweeps
    Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
 
 Bench faults
-   Several bench faults were met and fixed: vectors made inside a control loop were lost at the next analysis (persistent values now live in the const plot), ``>`` in a ``let`` was read as output redirection, a failed measure of an unsaved vector wrote 0, and a deck's own ``.temp`` is refused by the sign-off run (points at 37 C are one-step temperature sweeps from 37 C, and the function transient sets 37 C after its search). A loop check that wanted the phase within 10 degrees of 0 at 10 Hz refused the follower loop, whose dominant pole lies near 20 Hz; the sweep now starts at 0.1 Hz and a loop is refused only beyond 45 degrees there. ``vector(n)`` holds 0 to n-1, not zeros, which gave a start-up ripple of 4 V in a stand-in test until every such vector was multiplied by 0.
+   Several bench faults were met and fixed: vectors made inside a control loop were lost at the next analysis (persistent values now live in the const plot), ``>`` in a ``let`` was read as output redirection, a failed measure of an unsaved vector wrote 0, and a deck's own ``.temp`` is refused by the sign-off run (points at 37 C are one-step temperature sweeps from 37 C, and the function transient sets 37 C after its search). A loop check that wanted the phase within 10 degrees of 0 at 10 Hz refused the follower loop, whose dominant pole lies near 20 Hz; the sweep now starts at 0.1 Hz, where a loop is still refused beyond 10 degrees (on the schematic all three loops read within 0.3 degrees of 0 there at tt, ss_cold and ff_hot, ``signoff sim signoff/thermo.toml loop --corner C`` with the phase printed for the purpose). ``vector(n)`` holds 0 to n-1, not zeros, which gave a start-up ripple of 4 V in a stand-in test until every such vector was multiplied by 0.
 
 Loop bench out of range
    At ss_cold (0 C) and ff_hot (70 C) range 1 sits far outside its output window, so the op-amp saturated and its loop gain read -49 dB with no unity crossing. The loop bench now prints the output at the corner's temperature and then measures every loop with the die at 37 C, while the corner still sets process, supply and passives.

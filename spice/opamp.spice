@@ -76,7 +76,7 @@ Xmiller2 miller out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * bias loss pull-up
 * a missing vbn lets the stack pull sense high, which turns on the pull and drives out to vdd
-* long narrow stack for about 0.1 uA, far below what one vbn unit sinks
+* long narrow stack, about 70 nA into sense at 0.3 V (tt, 27 C, stack alone), far below what one vbn unit sinks
 Xweak1 weak_1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xweak2 weak_2 vss weak_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xweak3 weak_3 vss weak_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -66,6 +66,15 @@ def test_open_pin_with_wrong_pull():
     assert figures["all_open_c"] == pytest.approx(8*0.000508*13/0.013005, rel=1e-3)
 
 
+def test_one_open_pin_worse_than_all_open():
+    # all open reads code 8 (trim3 up, trim4 down); trim4 open alone reads code 0
+    code, figures, log = run_with_channel("supply.sp", "channel_ideal.cir", params={"pullup3": 1, "pulldown4": 1})
+    assert code != 0
+    assert figures["all_open_c"] == pytest.approx(8*0.000508*13/0.013005, rel=1e-3)
+    assert figures["one_open_c"] == pytest.approx(16*0.000508*13/0.013005, rel=1e-3)
+    assert figures["open_pin_c"] == pytest.approx(figures["one_open_c"])
+
+
 def test_straight_line_has_no_nonlinearity():
     code, figures, log = run_with_channel("linearity.sp", "channel_ideal.cir")
     assert code == 0, log

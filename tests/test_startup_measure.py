@@ -28,6 +28,15 @@ def test_known_settling():
     assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
 
+def test_slow_off_state_is_the_worst_range_1_case():
+    # 40 us in the off-state run alone: its step settles after the ramps do
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"heldextra": "20u"}, edits=NO_DEAD_BIAS_CHECK)
+    assert code == 0, log
+    assert figures["settle_off_us"] == pytest.approx(1e6*40e-6*math.log(1/0.0045), abs=3)
+    assert figures["settle_r1_ramp_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
+    assert figures["settle_r1_us"] == pytest.approx(figures["settle_off_us"])
+
+
 def test_slow_output_reads_unsettled():
     code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log

@@ -4,6 +4,8 @@ import argparse
 import csv
 import sys
 
+PROCESSES = ("ss", "tt", "ff")
+
 
 def read_curves(path, candidate):
     curves = {}
@@ -14,8 +16,9 @@ def read_curves(path, candidate):
             curve = curves.setdefault(row["process"], ([], []))
             curve[0].append(float(row["temp"]))
             curve[1].append(1000*float(row["vs"]))
-    if not curves:
-        raise ValueError(f"no rows for candidate {candidate!r} in {path}")
+    missing = [process for process in PROCESSES if process not in curves]
+    if missing:
+        raise ValueError(f"no rows for candidate {candidate!r} at {', '.join(missing)} in {path}")
     return curves
 
 
@@ -36,9 +39,8 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for process in ("ss", "tt", "ff"):
-        if process in curves:
-            axes.plot(*curves[process], label=process)
+    for process in PROCESSES:
+        axes.plot(*curves[process], label=process)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("Vs (mV)")
     axes.set_title(f"cell output, candidate {args.candidate}, ideal bias (schematic)")

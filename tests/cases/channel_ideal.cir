@@ -1,5 +1,5 @@
 * channel stand-in: an ideal gain stage on a -1 mv/c cell, a 0.508 mv trim step and 1 mohm pin pulls
-.param vdd=1.8 supplygain=0 pullup3=0
+.param vdd=1.8 supplygain=0 pullup3=0 pulldown4=0
 .subckt cell vdd
 bdrive g 0 v = v(vdd) - 1.3
 .ends cell
@@ -31,7 +31,8 @@ rpull1 trim1 0 1meg
 rpull2 trim2 0 1meg
 rpull3 trim3 0 {pullup3 > 0.5 ? 1e12 : 1meg}
 rpull3up trim3 vdd {pullup3 > 0.5 ? 1meg : 1e12}
-rpull4 trim4 vdd 1meg
+rpull4 trim4 vdd {pulldown4 > 0.5 ? 1e12 : 1meg}
+rpull4down trim4 0 {pulldown4 > 0.5 ? 1meg : 1e12}
 rpullrange range 0 1meg
 xcore vdd core
 xbias vdd bias

@@ -1,5 +1,6 @@
 startup stand-in: the output follows iref through a 20 us rc
-.param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0
+.param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0 heldextra=0
+* heldextra lengthens the time constant of the off-state run alone
 .subckt cell input
 vmirror g 0 0
 rinput input 0 1e12
@@ -13,7 +14,7 @@ xcore in core
 bvs vs 0 v = v(in)
 bdrive drive 0 v = v(in)
 rout drive out 20k
-cout out 0 {tau/20k}
+cout out 0 {(tau + held*heldextra)/20k}
 .ends standin
 vsupply vdd 0 pwl(0 {supply*(1 - ramp)} 10u {supply})
 ireference 0 iref pwl(0 {current*(1 - ramp)} {delay + 1n} {current*(1 - ramp)} {delay + 10u} {current})
