@@ -59,7 +59,7 @@ The project needs ngspice, Yosys, the SKY130 kit under `PDK_ROOT`, Python 3 with
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. The last whole `.ci/run`, on a clean clone with an empty HOME and 8 cores, printed `ci time: 376 s` (6 minutes); earlier runs on other machines of the same kind took up to 16 minutes (968 s). Most of it is the sign-off run.
+`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. Two whole runs of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 376 s` and `ci time: 381 s` (about 6 minutes); earlier runs on other machines of the same kind took up to 16 minutes (968 s). Most of it is the sign-off run.
 
 ## Layout of the repository
 
