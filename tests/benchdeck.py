@@ -59,7 +59,8 @@ def run_with_channel(bench, standin, params=None, edits=()):
     if channel not in text:
         raise ValueError(f"{bench} does not include the channel")
     text = text.replace(channel, open(os.path.join(ROOT, "tests", "cases", standin)).read())
-    text = re.sub(r"^\.include (benches/\S+)", lambda match: f".include {os.path.join(ROOT, match.group(1))}",
+    text = text.replace(".include benches/transfer.inc", ".include tests/cases/transfer_standin.inc")
+    text = re.sub(r"^\.include ((?:benches|tests/cases)/\S+)", lambda match: f".include {os.path.join(ROOT, match.group(1))}",
                   text, flags=re.M)
     for old, new in edits:
         if old not in text:

@@ -162,3 +162,38 @@ class Tables(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class EffectiveParameter(unittest.TestCase):
+    cards = [("nlowvt_model.1", dict(lmin="5e-7", lmax="2e-6", wmin="1e-6", wmax="1e-5",
+                                     ute="-1.5", lute="5e-7", wute="-7e-7", lint="0", wint="0")),
+             ("nlowvt_model.2", dict(lmin="2e-6", lmax="4e-6", wmin="1e-6", wmax="1e-5",
+                                     ute="-2.0", lint="{1e-7-sw_polycd}", wint="0"))]
+
+    def test_length_and_width_terms(self):
+        # -1.5 + 0.5 um / 1 um - 0.7 um / 7 um
+        unit = gmid.Unit("nfet_01v8_lvt", 7, 1)
+        self.assertAlmostEqual(gmid.effective(unit, "ute", self.cards), -1.1)
+
+    def test_lint_shortens_length(self):
+        unit = gmid.Unit("nfet_01v8_lvt", 7, 0.6)
+        short = gmid.Unit("nfet_01v8_lvt", 7, 0.5)
+        self.assertAlmostEqual(gmid.effective(short, "ute", self.cards), -1.5 + 1.0 - 0.1)
+        self.assertGreater(gmid.effective(short, "ute", self.cards),
+                           gmid.effective(unit, "ute", self.cards))
+
+    def test_missing_terms_are_zero(self):
+        unit = gmid.Unit("nfet_01v8_lvt", 7, 3)
+        self.assertAlmostEqual(gmid.effective(unit, "ute", self.cards), -2.0)
+
+    def test_stack_weights_by_length(self):
+        # 2 um of 1 um units at -1.1 and 1 um of 0.5 um units at -0.6
+        stack = gmid.Unit("nfet_01v8_lvt", 7, 1, 2, 4, 2, 0.5)
+        self.assertAlmostEqual(gmid.stack_effective(stack, "ute", self.cards),
+                               (2 * -1.1 + 1 * -0.6) / 3)
+
+    def test_no_bin(self):
+        with self.assertRaises(ValueError):
+            gmid.effective(gmid.Unit("nfet_01v8_lvt", 20, 1), "ute", self.cards)
+        with self.assertRaises(ValueError):
+            gmid.effective(gmid.Unit("nfet_01v8", 7, 1), "ute", self.cards)

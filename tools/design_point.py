@@ -14,6 +14,8 @@ CODES = 31
 SIGMA_ESTIMATE = 1.3
 CLOSURE_MARGIN_C = 0.3
 HEADROOM_MIN = 0.15
+# the nfet_01v8_lvt pair's tail leaves saturation near 0.61 V of input at ss and 0 C, 0.59 V at 70 C
+INPUT_FLOOR = 0.62
 
 
 def read_table(path, required):
@@ -122,6 +124,8 @@ def report(points):
                      f"M2 {s['m2']} ({float(s['m2_area']):.0f} um2), "
                      f"M3/M4 {s['mirror']} ({float(s['mirror_area']):.0f} um2 each), "
                      f"w1 {float(s['dvs_dvt1']):.2f}")
+        lines.append(f"  effective ute {float(s['m1_ute']):.3f} / {float(s['m2_ute']):.3f}, "
+                     f"kt1 {float(s['m1_kt1']):.4f} / {float(s['m2_kt1']):.4f} (M1 / M2)")
         lines.append("  corner  Vs35 V  Vs70 V  TC mV/C  INL C  dVs37 mV  dVs37 C  supply mV"
                      "  head V  I1 uA  sig_thr  sig_mir  sig mV  sig C  closure C")
         for process, c in p["corners"].items():
@@ -132,7 +136,7 @@ def report(points):
                 f"  {c['sigma']['mirror']:7.2f}  {c['sigma']['total']:6.2f}  {c['sigma_c']:5.2f}"
                 f"  {c['closure']:9.2f}")
         worst = min(c["closure"] for c in p["corners"].values())
-        ok = (worst >= 0 and all(c["tc"] <= -0.9 and c["inl"] <= 0.8 and c["vs70"] >= 0.75
+        ok = (worst >= 0 and all(c["tc"] <= -0.9 and c["inl"] <= 0.8 and c["vs70"] >= INPUT_FLOOR
                                  for c in p["corners"].values())
               and p["corners"].get("ss", {}).get("headroom", 0) >= HEADROOM_MIN)
         lines.append(f"  worst closure margin {worst:.2f} C; {'meets' if ok else 'misses'} the cell targets")
@@ -149,7 +153,8 @@ def main(argv=None):
         summaries = read_table(os.path.join(args.tables, "cell_summary.csv"),
                                ("candidate", "process", "vs_lo", "vs_hi", "headroom_0c",
                                 "dvs_dvt1", "dvs_dvt2", "dvs_dvt4", "m1", "m2", "mirror",
-                                "m1_area", "m2_area", "mirror_area"))
+                                "m1_area", "m2_area", "mirror_area", "m1_ute", "m2_ute",
+                                "m1_kt1", "m2_kt1"))
         print(report(candidate_points(curves, summaries)))
     except (OSError, ValueError, KeyError) as error:
         print(f"design_point: {error}", file=sys.stderr)

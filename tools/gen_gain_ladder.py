@@ -11,9 +11,9 @@ from netlist_text import junction, write_netlist
 
 UNIT_W = 1
 UNIT_L = 4
-BELOW_RANGE1 = 8
-BELOW_RANGE0 = 68
-TOTAL = 1077
+BELOW_RANGE1 = 6
+BELOW_RANGE0 = 64
+TOTAL = 1078
 SWITCH_W = 4
 SWITCH_L = 0.15
 

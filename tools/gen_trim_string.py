@@ -25,8 +25,8 @@ SHORTEST = 2.0
 
 VREF = 1.2
 CURRENT = 10e-6
-CENTRE = 0.800
-STEP = 0.55e-3
+CENTRE = 0.6746
+STEP = 0.54e-3
 
 
 def resistance(width, length):

@@ -34,18 +34,34 @@ class Unit:
     l: float
     series: int = 1
     parallel: int = 1
+    short: int = 0
+    short_l: float = 0.5
+
+    @property
+    def length(self):
+        return self.series * self.l + self.short * self.short_l
 
     @property
     def ratio(self):
-        return self.parallel * self.w / (self.series * self.l)
+        return self.parallel * self.w / self.length
 
     @property
     def area(self):
-        return self.series * self.parallel * self.w * self.l
+        return self.parallel * self.w * self.length
+
+    @property
+    def count(self):
+        return self.series + self.short
+
+    @property
+    def lengths(self):
+        """Unit lengths from source to drain; short units sit at the drain end."""
+        return [self.l] * self.series + [self.short_l] * self.short
 
     @property
     def label(self):
-        return f"{self.device}_{self.w:g}x{self.l:g}_s{self.series}p{self.parallel}"
+        extra = f"+{self.short}x{self.short_l:g}" if self.short else ""
+        return f"{self.device}_{self.w:g}x{self.l:g}_s{self.series}{extra}p{self.parallel}"
 
 
 @dataclass
@@ -64,17 +80,31 @@ class Candidate:
     extra: dict = field(default_factory=dict)
 
 
+MIRROR = Unit("pfet_01v8", 8, 16, 3, 6)
+
+
+def lvt_stack(series, short, parallel=4):
+    return Unit("nfet_01v8_lvt", 7, 1, series, parallel, short, 0.5)
+
+
+def standard_stack(series, parallel=4):
+    return Unit("nfet_01v8", 7, 1, series, parallel)
+
+
+# o is the first landed point; the rest pair lvt 7/1 and 7/0.5 units with standard 7/1
+# units on their effective mobility exponents, and trim the corner shift with the count
+# of short units
 CANDIDATES = [
-    Candidate("b", Unit("nfet_01v8_lvt", 4, 19, 4, 4), Unit("nfet_01v8", 6, 7, 8, 4),
-              Unit("pfet_01v8", 8, 16, 3, 6)),
-    Candidate("o", Unit("nfet_01v8_lvt", 4, 19, 5, 4), Unit("nfet_01v8", 6, 6, 12, 4),
-              Unit("pfet_01v8", 8, 16, 3, 6)),
-    Candidate("q", Unit("nfet_01v8_lvt", 4, 19, 5, 4), Unit("nfet_01v8", 6, 6, 10, 4),
-              Unit("pfet_01v8", 8, 16, 3, 6)),
-    Candidate("r", Unit("nfet_01v8_lvt", 4, 19, 5, 4), Unit("nfet_01v8", 6, 6, 8, 4),
-              Unit("pfet_01v8", 8, 16, 3, 6)),
+    Candidate("o", Unit("nfet_01v8_lvt", 4, 19, 5, 4), Unit("nfet_01v8", 6, 6, 12, 4), MIRROR),
+    Candidate("c", lvt_stack(32, 0), standard_stack(10), MIRROR),
+    Candidate("e", lvt_stack(30, 6), standard_stack(10), MIRROR),
+    Candidate("f", lvt_stack(28, 8), standard_stack(10), MIRROR),
+    Candidate("j", lvt_stack(26, 10), standard_stack(10), MIRROR),
+    Candidate("m", lvt_stack(25, 11), standard_stack(10), MIRROR),
+    Candidate("p", lvt_stack(24, 10), standard_stack(9), MIRROR),
+    Candidate("q", lvt_stack(29, 11), standard_stack(11), MIRROR),
 ]
-CHOSEN = "o"
+CHOSEN = "p"
 
 
 def junctions(w):
@@ -85,15 +115,15 @@ def stack(name, unit, drain, gate, source, bulk):
     """Series stacks of units, repeated in parallel, as instance lines."""
     lines = []
     for column in range(unit.parallel):
-        nodes = [source] + [f"{name}_{column}_{k}" for k in range(1, unit.series)] + [drain]
-        for k in range(unit.series):
+        nodes = [source] + [f"{name}_{column}_{k}" for k in range(1, unit.count)] + [drain]
+        for k, length in enumerate(unit.lengths):
             lines.append(f"X{name}_{column}_{k} {nodes[k + 1]} {gate} {nodes[k]} {bulk} "
-                         f"{KIT}{unit.device} w={unit.w:g} l={unit.l:g} {junctions(unit.w)}")
+                         f"{KIT}{unit.device} w={unit.w:g} l={length:g} {junctions(unit.w)}")
     return lines
 
 
 def top_device(name, unit):
-    return f"@m.x{name}_0_{unit.series - 1}.m{KIT}{unit.device}"
+    return f"@m.x{name}_0_{unit.count - 1}.m{KIT}{unit.device}"
 
 
 def run_deck(text, folder, name):
@@ -223,8 +253,8 @@ def cell_deck(c, process, vdd):
               "alterparam vdd=1.98", "reset", "op", "let hi = v(vs)", "echo supply_hi $&hi",
               f"alterparam vdd={vdd}", "reset",
               "option temp=0", "op",
-              f"let head = v(d1m) - v(m1_0_{c.m1.series - 1}) - {top}[vdsat]"
-              if c.m1.series > 1 else f"let head = v(d1m) - {top}[vdsat]",
+              f"let head = v(d1m) - v(m1_0_{c.m1.count - 1}) - {top}[vdsat]"
+              if c.m1.count > 1 else f"let head = v(d1m) - {top}[vdsat]",
               "echo headroom $&head", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -255,32 +285,74 @@ def cell_rows(c, process, folder):
                    headroom_0c=values["headroom"], **sens,
                    m1=c.m1.label, m2=c.m2.label, mirror=c.mirror.label,
                    m1_area=c.m1.area, m2_area=c.m2.area, mirror_area=c.mirror.area,
-                   m1_ratio=c.m1.ratio, m2_ratio=c.m2.ratio)
+                   m1_ratio=c.m1.ratio, m2_ratio=c.m2.ratio,
+                   m1_ute=stack_effective(c.m1, "ute"), m1_kt1=stack_effective(c.m1, "kt1"),
+                   m2_ute=stack_effective(c.m2, "ute"), m2_kt1=stack_effective(c.m2, "kt1"))
     return rows, summary
+
+
+MODEL_PREFIX = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model",
+                "pfet_01v8": "pshort_model", "pfet_01v8_lvt": "plowvt_model"}
+
+
+def model_cards():
+    """Each .model card of the kit's fet file as its name and a dict of its parameters."""
+    root = os.environ.get("PDK_ROOT", "")
+    path = os.path.join(root, "sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
+    cards, name = [], None
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith(".model "):
+                name = line.split()[1]
+                cards.append((name, {}))
+            elif name and line.startswith("+"):
+                words = line[1:].replace("=", " = ").split()
+                for k in range(1, len(words) - 1):
+                    if words[k] == "=":
+                        cards[-1][1][words[k - 1].lower()] = words[k + 1]
+            else:
+                name = None
+    return cards
+
+
+def number(text):
+    """Leading number of a card value; switch parameters in braces are zero at nominal."""
+    return float(text.strip("{}").split("-sw_")[0].split("+sw_")[0])
+
+
+def bin_card(unit, cards=None):
+    for name, card in cards or model_cards():
+        if not name.startswith(MODEL_PREFIX[unit.device] + "."):
+            continue
+        limits = {k: number(card[k]) * 1e6 for k in ("lmin", "lmax", "wmin", "wmax") if k in card}
+        if len(limits) == 4 and (limits["lmin"] <= unit.l < limits["lmax"]
+                                 and limits["wmin"] <= unit.w < limits["wmax"]):
+            return name, card
+    raise ValueError(f"no bin for {unit.label}")
 
 
 def model_bin(unit):
     """The kit model bin that a unit falls in, read from the kit's model file."""
-    root = os.environ.get("PDK_ROOT", "")
-    path = os.path.join(root, "sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
-    prefix = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model",
-              "pfet_01v8": "pshort_model", "pfet_01v8_lvt": "plowvt_model"}[unit.device]
-    name = None
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith(".model " + prefix + "."):
-                name, limits = line.split()[1], {}
-            elif name and line.startswith("+"):
-                words = line.replace("=", " ").split()
-                for key in ("lmin", "lmax", "wmin", "wmax"):
-                    if key in words:
-                        limits[key] = float(words[words.index(key) + 1]) * 1e6
-                if len(limits) == 4:
-                    if (limits["lmin"] <= unit.l < limits["lmax"]
-                            and limits["wmin"] <= unit.w < limits["wmax"]):
-                        return name
-                    name = None
-    raise ValueError(f"no bin for {unit.label}")
+    return bin_card(unit)[0]
+
+
+def effective(unit, parameter, cards=None):
+    """A binned parameter at the unit's own size: p + lp/Leff + wp/Weff + pp/(Leff Weff), in metres."""
+    _, card = bin_card(unit, cards)
+    length = unit.l * 1e-6 - 2 * number(card.get("lint", "0"))
+    width = unit.w * 1e-6 - 2 * number(card.get("wint", "0"))
+    value = number(card.get(parameter, "0"))
+    value += number(card.get("l" + parameter, "0")) / length
+    value += number(card.get("w" + parameter, "0")) / width
+    value += number(card.get("p" + parameter, "0")) / (length * width)
+    return value
+
+
+def stack_effective(unit, parameter, cards=None):
+    """Effective parameter of a stack, weighted by each unit's share of the stack length."""
+    parts = [(length, effective(Unit(unit.device, unit.w, length), parameter, cards))
+             for length in set(unit.lengths)]
+    return sum(length * unit.lengths.count(length) * value for length, value in parts) / unit.length
 
 
 def cell_netlist(c):
@@ -295,11 +367,14 @@ def cell_netlist(c):
     lines = [f"* generated by tools/gmid.py --write-cell from candidate {c.name}; "
              "change the candidate there, not this file",
              ".subckt thermo_cell vdd vss vs vcn vcp vbn x xf", "",
-             f"* M1 threshold device, {c.m1.series} x {c.m1.parallel} units in {model_bin(c.m1)} "
-             f"(ute matched to M2), {c.m1.area:g} um2 for matching, stack length for 3 uA"]
+             f"* M1 threshold device, {c.m1.parallel} stacks of {c.m1.series} x {c.m1.w:g}/{c.m1.l:g} "
+             f"({model_bin(c.m1)}) and {c.m1.short} x {c.m1.w:g}/{c.m1.short_l:g} "
+             f"({model_bin(Unit(c.m1.device, c.m1.w, c.m1.short_l))}), {c.m1.area:g} um2",
+             f"* effective ute {effective(c.m1, 'ute'):.2f} against {effective(c.m2, 'ute'):.2f} "
+             "on M2; the short units set the corner shift of vs"]
     lines += units("M1", c.m1, "d1", "vs", "vss", "vss")
-    lines += ["", f"* M2 threshold device, {c.m2.series} x {c.m2.parallel} units in {model_bin(c.m2)}, "
-              f"{c.m2.area:g} um2, W/L sets w1 and vs near 0.82 V"]
+    lines += ["", f"* M2 threshold device, {c.m2.parallel} stacks of {c.m2.series} x "
+              f"{c.m2.w:g}/{c.m2.l:g} ({model_bin(c.m2)}), {c.m2.area:g} um2, sets w1 near 2"]
     lines += units("M2", c.m2, "d2", "vs", "vss", "vss")
     lines += ["", "* array dummies"]
     lines += dummies("MD1_", c.m1, "vss", 4) + dummies("MD2_", c.m2, "vss", 4)

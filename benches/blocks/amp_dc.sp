@@ -104,9 +104,9 @@ if bottom < 1e98 and top < 1e98
   echo "swing_high = $&top"
 end
 
-* tail margin at the lowest input, with the tap moved to 0.75 V
+* tail margin at the lowest input, with the tap moved to 0.63 V
 alter vref dc = 1.125
-alter vcell dc = 0.75
+alter vcell dc = 0.63
 op
 let tail = v(xamp.tail)
 set tail_level = $&tail

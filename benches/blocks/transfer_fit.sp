@@ -9,16 +9,18 @@ set num_threads=1
 setplot const
 let vx = 0
 let s0 = 0
-dc temp 0 70 35
+op
+let tx = v(transfer_tx)
+dc temp $&tx $&tx 1
+let vx = v(xdut.vs)
+dc temp 0 70 70
 let vo = v(vout)
-let vsense = v(xdut.vs)
-let vx = vsense[1]
-let s0 = (vo[2] - vo[0])/70
+let s0 = (vo[1] - vo[0])/70
 alterparam rng = 1
 reset
-dc temp 25 45 10
+dc temp 25 45 20
 let vo = v(vout)
-let s1 = (vo[2] - vo[0])/20
+let s1 = (vo[1] - vo[0])/20
 echo "transfer_vx = $&vx"
 echo "transfer_s0 = $&s0"
 echo "transfer_s1 = $&s1"
