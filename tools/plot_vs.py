@@ -2,7 +2,11 @@
 """Plot the cell output against temperature at the three process corners."""
 import argparse
 import csv
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid  # noqa: E402
 
 PROCESSES = ("ss", "tt", "ff")
 
@@ -25,7 +29,7 @@ def read_curves(path, candidate):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--candidate", default="o")
+    parser.add_argument("--candidate", default=gmid.CHOSEN)
     parser.add_argument("--output", default="doc/vs_temperature.png")
     args = parser.parse_args(argv)
     try:
