@@ -7,8 +7,9 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
+CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder tables transfer typical test signoff check clean
+.PHONY: all decoder layout tables transfer typical test signoff check clean
 
 all: decoder
 
@@ -19,6 +20,10 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
+layout:
+	$(PYTHON) layout/thermo_core.py $(CORE_GDS)
 
 # device tables and the design point
 tables:
@@ -37,10 +42,10 @@ typical: decoder
 test:
 	cd tests && $(PYTHON) -m pytest -q
 
-signoff: decoder
+signoff: decoder layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
-check: decoder test signoff
+check: decoder layout test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,455 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+# array groups: unit w and l in um, units in series, stacks in parallel
+# a tuple of lengths gives each unit of a stack from its source end
+ARRAYS = {
+    "M1": dict(model="nfet_01v8_lvt", w=4, l=19, series=5, parallel=4),
+    "M2": dict(model="nfet_01v8", w=6, l=6, series=12, parallel=4),
+    "M3": dict(model="pfet_01v8", w=8, l=16, series=3, parallel=6),
+    "M4": dict(model="pfet_01v8", w=8, l=16, series=3, parallel=6),
+}
+
+# single devices: name, model, w, l, drain, gate, source
+NMOS_ROW = [
+    ("M5", "nfet_01v8_lvt", 10, 2, "x", "vcn", "d1"),
+    ("M6", "nfet_01v8", 10, 2, "vs", "vcn", "d2"),
+    ("MF", "nfet_01v8_lvt", 4, 1, "vdd", "xf", "g"),
+    ("MS0", "nfet_01v8", 2, 4, "g", "vbn", "vss"),
+    ("MS1", "nfet_01v8", 2, 4, "g", "vbn", "vss"),
+    ("MS2", "nfet_01v8", 2, 4, "g", "vbn", "vss"),
+    ("MS3", "nfet_01v8", 2, 4, "g", "vbn", "vss"),
+    ("MR0", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
+    ("MR1", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
+    ("MR2", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
+    ("MR3", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
+    ("MH", "nfet_01v8_lvt", 4, 1, "vdd", "iref", "vbn"),
+    ("MHS", "nfet_01v8", 2, 4, "vbn", "vbn", "vss"),
+    ("MB1", "nfet_01v8", 2, 4, "vbp", "vbn", "vss"),
+    ("MB2", "nfet_01v8", 2, 4, "vcp", "vbn", "vss"),
+    ("MD1", "nfet_01v8", 2, 2.4, "vcn", "vcn", "nr"),
+    ("MD2", "nfet_01v8_lvt", 4, 4, "nr", "nr", "vss"),
+    ("MSN", "nfet_01v8", 2, 1, "sd", "vs", "vss"),
+    ("MIS", "nfet_01v8", 2, 4, "st", "vbn", "ni"),
+    ("MIJ", "nfet_01v8", 1, 2, "ni", "sd", "vss"),
+]
+PMOS_ROW = [
+    ("M7", "pfet_01v8_lvt", 10, 2, "x", "vcp", "p1"),
+    ("M8", "pfet_01v8_lvt", 10, 2, "vs", "vcp", "p2"),
+    ("MPD", "pfet_01v8", 2, 4, "vbp", "vbp", "vdd"),
+    ("MPS", "pfet_01v8", 2, 4, "vcn", "vbp", "vdd"),
+    ("MPC", "pfet_01v8", 2, 4, "vcp", "vcp", "vdd"),
+    ("MSP", "pfet_01v8", 2, 4, "sd", "vbp", "vdd"),
+]
+
+# follower loop capacitor, top plate on x
+CAPACITOR = dict(w=60, l=60)
+
+# spines left to right; x is last so that its met3 landing stays clear of the bottom plate
+SPINES = ["vss", "vdd", "vs", "d1", "d2", "g", "p1", "p2", "vcn", "vcp", "vbp", "sd", "st", "x"]
+CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs", "st", "x"]
+CHANNEL_P = ["x", "vs", "vcp", "vcn", "vbp", "sd", "p1", "p2", "vdd"]
+
+# nets that testbenches probe, named as the flattened schematic names them
+PROBED = {"g": "xcell/g", "sd": "xbias/sd"}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+
+# rules in nm
+END = 290  # diffusion beyond a gate, with a contact column
+GAP = 210  # gate to gate on shared diffusion, no contact
+CONTACTED_GAP = 280
+TRACK = 700
+ROW_GAP = 1200
+ARRAY_GAP = 2200  # room for a tap strip between rows
+
+cell = gdstk.Cell("thermo_core")
+
+
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def box(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
+
+
+def label(layer, text, x, y):
+    number, datatype = LABELS[layer]
+    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+
+
+def spread(span, size, pitch):
+    count = max(1, (span - size) // pitch + 1)
+    used = size + (count - 1) * pitch
+    start = (span - used) // 2 // 5 * 5
+    return [start + n * pitch for n in range(count)]
+
+
+def lengths(group):
+    unit = group["l"]
+    return [nm(one) for one in unit] if isinstance(unit, (tuple, list)) else [nm(unit)] * group["series"]
+
+
+# contacts and vias
+
+def diff_contacts(x, y0, y1):
+    """A licon column from x on diffusion between y0 and y1; returns the met1 extent."""
+    cuts = [y0 + offset for offset in spread(y1 - y0 - 80, 170, 340)]
+    cuts = [y + 40 for y in cuts]
+    for y in cuts:
+        box("licon", x, y, x + 170, y + 170)
+    bottom, top = cuts[0] - 80, cuts[-1] + 250
+    box("li", x, bottom, x + 170, top)
+    vias = [bottom + offset for offset in spread(top - bottom, 170, 360)]
+    for y in vias:
+        box("mcon", x, y, x + 170, y + 170)
+    box("met1", x - 30, vias[0] - 60, x + 200, vias[-1] + 230)
+    return vias[0] - 60, vias[-1] + 230
+
+
+def poly_contact(x, y):
+    box("licon", x - 85, y - 85, x + 85, y + 85)
+    box("npc", x - 185, y - 185, x + 185, y + 185)
+    box("li", x - 165, y - 90, x + 165, y + 90)
+    box("mcon", x - 85, y - 85, x + 85, y + 85)
+    box("met1", x - 160, y - 160, x + 160, y + 160)
+
+
+def via1(x, y):
+    box("via", x - 75, y - 75, x + 75, y + 75)
+    box("met1", x - 160, y - 160, x + 160, y + 160)
+    box("met2", x - 160, y - 160, x + 160, y + 160)
+
+
+def via2(x, y):
+    box("via2", x - 100, y - 100, x + 100, y + 100)
+    box("met2", x - 185, y - 185, x + 185, y + 185)
+    box("met3", x - 250, y - 250, x + 250, y + 250)
+
+
+def via3(x, y):
+    box("via3", x - 100, y - 100, x + 100, y + 100)
+    box("met3", x - 250, y - 250, x + 250, y + 250)
+    box("met4", x - 250, y - 250, x + 250, y + 250)
+
+
+def implant(kind, lvt, x0, y0, x1, y1):
+    box("nsdm" if kind == "n" else "psdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    if lvt:
+        box("lvtn", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
+
+
+def ring(kind, x0, y0, x1, y1):
+    """A tap ring whose outer edge is the given box; only li on top, so wires cross it on met1 and met2."""
+    sides = [(x0, y0, x1, y0 + 470), (x0, y1 - 470, x1, y1), (x0, y0, x0 + 470, y1), (x1 - 470, y0, x1, y1)]
+    for side in sides:
+        box("tap", *side)
+        box("li", *side)
+    select = "psdm" if kind == "p" else "nsdm"
+    for a, b, c, d in [(x0, y0, x1, y0 + 595), (x0, y1 - 595, x1, y1), (x0, y0, x0 + 595, y1), (x1 - 595, y0, x1, y1)]:
+        box(select, a - 125, b - 125, c + 125, d + 125)
+    for offset in spread(x1 - x0 - 1400, 170, 510):
+        for y in (y0 + 150, y1 - 320):
+            box("licon", x0 + 700 + offset, y, x0 + 870 + offset, y + 170)
+    for offset in spread(y1 - y0 - 1400, 170, 510):
+        for x in (x0 + 150, x1 - 320):
+            box("licon", x, y0 + 700 + offset, x + 170, y0 + 870 + offset)
+
+
+def tap_strip(kind, x0, x1, y):
+    """A tap across an array between two rows, joined to its ring at both ends."""
+    box("tap", x0, y, x1, y + 410)
+    box("li", x0, y, x1, y + 410)
+    box("psdm" if kind == "p" else "nsdm", x0, y - 125, x1, y + 535)
+    for offset in spread(x1 - x0 - 1400, 170, 510):
+        box("licon", x0 + 700 + offset, y + 120, x0 + 870 + offset, y + 290)
+
+
+# devices
+
+class Stack:
+    """Where a drawn stack can be wired: the centres of its end columns and of its poly contact."""
+
+    def __init__(self, source, drain, gate, nets):
+        self.source, self.drain, self.gate, self.nets = source, drain, gate, nets
+
+
+def stack(x0, y0, w, units, kind, lvt, nets, mirror=False, contacted=False):
+    """A horizontal diffusion strip with its gates joined by a poly bar above it. nets is (source, gate, drain).
+    A contacted stack has a column between every two gates and ties them all to its source on met1."""
+    gap = CONTACTED_GAP if contacted else GAP
+    total = 2 * END + sum(units) + gap * (len(units) - 1)
+
+    def at(u):
+        return x0 + (total - u if mirror else u)
+
+    def rect(layer, u0, v0, u1, v1):
+        box(layer, at(u0), y0 + v0, at(u1), y0 + v1)
+
+    rect("diff", 0, 0, total, w)
+    u = END
+    for n, length in enumerate(units):
+        rect("poly", u, -130, u + length, w + 600)
+        if contacted and n:
+            column = at(u - 225) if not mirror else at(u - 55)
+            diff_contacts(column, y0, y0 + w)
+            box("met1", column - 30, y0 + w // 2, column + 200, y0 + w + 585)
+        u += length + gap
+    rect("poly", -740, w + 250, total - END, w + 600)
+    poly_contact(at(-575), y0 + w + 425)
+    source = at(60) if not mirror else at(230)
+    drain = at(total - 230) if not mirror else at(total - 60)
+    diff_contacts(source, y0, y0 + w)
+    diff_contacts(drain, y0, y0 + w)
+    implant(kind, lvt, min(at(0), at(total)), y0, max(at(0), at(total)), y0 + w)
+    if contacted:
+        rect("met1", -735, w + 265, total - 30, w + 585)
+        for column in (source, drain):
+            box("met1", column - 30, y0 + w // 2, column + 200, y0 + w + 585)
+    return Stack(source + 85, drain + 85, at(-575), nets)
+
+
+def single(x0, y0, w, length, kind, lvt, up=True):
+    """One gate with contacts on both sides and its poly contact on the channel side.
+    Returns the met1 points that face the channel as {terminal: (x, y)}, and the drawn length."""
+    total = 2 * END + length
+
+    def v(offset):
+        return y0 + offset if up else y0 - offset
+
+    box("diff", x0, v(0), x0 + total, v(w))
+    box("poly", x0 + END, v(-130), x0 + END + length, v(w + 600))
+    centre = x0 + END + length // 2
+    poly_contact(centre, v(w + 425))
+    low, high = sorted((v(0), v(w)))
+    pins = {}
+    for terminal, x in (("s", x0 + 60), ("d", x0 + total - 230)):
+        extent = diff_contacts(x, low, high)
+        pins[terminal] = (x + 85, extent[1] if up else extent[0])
+    pins["g"] = (centre, v(w + 425))
+    implant(kind, lvt, x0, low, x0 + total, high)
+    return pins, total
+
+
+# wiring
+
+stubs = []  # (net, y, [x of each via1 on the stub])
+verticals = []  # (net, x, y from, channel)
+
+
+def stub(net, y, xs):
+    stubs.append((net, y, list(xs)))
+
+
+def array(rows, x0, y0, kind, drain_of, gate, strip):
+    """Rows of stacks bottom up, each row a list of (group or 'dummy:group', mirrored, x offset). Stubs on met2
+    leave every row to the right, at three heights inside the diffusion band and one over the gate bar."""
+    y, placed_rows = y0, []
+    rail = "vss" if kind == "n" else "vdd"
+    for entries in rows:
+        w = max(nm(ARRAYS[name.split(":")[-1]]["w"]) for name, _, _ in entries)
+        placed = []
+        for name, mirror, offset in entries:
+            group = ARRAYS[name.split(":")[-1]]
+            lvt = group["model"].endswith("lvt")
+            dummy = name.startswith("dummy:")
+            nets = (rail, rail, rail) if dummy else (rail, gate, drain_of[name])
+            placed.append(stack(x0 + offset, y, nm(group["w"]), lengths(group), kind, lvt, nets, mirror, dummy))
+        placed_rows.append((y, w, placed))
+        y += w + ARRAY_GAP
+        if len(placed_rows) < len(rows):
+            tap_strip("p" if kind == "n" else "n", *strip, y - 1200)
+    top = y - ARRAY_GAP
+
+    for y, w, placed in placed_rows:
+        heights = [y + w * n // 4 for n in (1, 2, 3)]
+        stub(rail, heights[0], [one.source for one in placed] + [one.drain for one in placed if one.nets[2] == rail])
+        drains = {}
+        for one in placed:
+            if one.nets[2] != rail:
+                drains.setdefault(one.nets[2], []).append(one.drain)
+        for level, (net, xs) in enumerate(drains.items()):
+            stub(net, heights[level + 1], xs)
+        stub(placed[0].nets[1], y + w + 425, [one.gate for one in placed])
+    return top
+
+
+def row(devices, x0, y0, kind, up, channel):
+    """Single devices side by side, each terminal wired straight to its track in the channel."""
+    height = max(nm(device[2]) for device in devices)
+    x, right = x0, x0
+    for name, model, w, length, drain, gate, source in devices:
+        pins, total = single(x, y0 if up else y0 + height, nm(w), nm(length), kind, model.endswith("lvt"), up)
+        for terminal, net in (("d", drain), ("g", gate), ("s", source)):
+            verticals.append((net, *pins[terminal], channel))
+        right = x + total
+        x += total + ROW_GAP
+    return right, height
+
+
+def channel(nets, y0):
+    return {net: y0 + n * TRACK for n, net in enumerate(nets)}
+
+
+def draw_verticals(tracks, channel_name):
+    for net, x, y, name in verticals:
+        if name == channel_name:
+            target = tracks[net]
+            box("met1", x - 150, y, x + 150, target)
+            stub(net, target, [x])
+
+
+def draw_stubs(spine_x):
+    """Each track or stub runs from its leftmost via to its net's spine, or between its vias where there is none."""
+    merged = {}
+    for net, y, xs in stubs:
+        merged.setdefault((net, y), []).extend(xs)
+    for (net, y), xs in merged.items():
+        if net in spine_x:
+            xs.append(spine_x[net])
+        box("met2", min(xs) - 160, y - 160, max(xs) + 160, y + 160)
+        for x in sorted(set(xs)):
+            via1(x, y)
+
+
+def build(path):
+    n_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("n")]
+    p_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("p")]
+    margin, left = 2000, 2000
+
+    # M1 and M2, one stack a row, order mirrored about the middle, a dummy row at each end
+    first, second = n_groups
+    order = common_centroid(first, second)
+    span = {name: stack_length(ARRAYS[name]) for name in n_groups}
+    span |= {"dummy:" + name: stack_length(ARRAYS[name], contacted=True) for name in n_groups}
+    widest = max(span.values())
+    names = ["dummy:" + order[0], *order, "dummy:" + order[-1]]
+    rows = [[(name, False, (widest - span[name]) // 2)] for name in names]
+    right_n = left + 2 * margin + widest
+    top = array(rows, left + margin, margin, "n", {first: "d1", second: "d2"}, "vs", (left - 800, right_n))
+    ring("p", left - 800, 0, right_n, top + margin)
+    ring_corner(right_n, 0, "vss")
+
+    # cascodes, follower, sinks and bias
+    bottom = top + margin + 1500
+    end, height = row(NMOS_ROW, left + margin, bottom + margin, "n", True, "n")
+    right_row = max(right_n, end + margin)
+    ring("p", left - 800, bottom, right_row, bottom + 2 * margin + height)
+    ring_corner(right_row, bottom, "vss")
+    tracks_n = channel(CHANNEL_N, bottom + 2 * margin + height + 1000)
+    tracks_p = channel(CHANNEL_P, max(tracks_n.values()) + 1500)
+
+    # p-type devices, one well
+    well_bottom = max(tracks_p.values()) + 1000
+    end, height = row(PMOS_ROW, left + margin, well_bottom + margin, "p", False, "p")
+    p_first, p_second = p_groups
+    half = max(stack_length(ARRAYS[p_first]), stack_length(ARRAYS[p_first], contacted=True))
+    centre_gap = 1000
+    pairs = common_centroid(p_first, p_second, split=True)
+    pairs = [("dummy:" + p_first, "dummy:" + p_second), *pairs, ("dummy:" + p_first, "dummy:" + p_second)]
+    rows = [[(one, False, 0), (other, True, half + centre_gap)] for one, other in pairs]
+    right_p = max(right_row, end + margin, left + 2 * margin + 2 * half + centre_gap + 800)
+    top = array(rows, left + margin, well_bottom + 2 * margin + height + 1500, "p", {p_first: "p1", p_second: "p2"}, "g",
+                (left - 800, right_p))
+    well_top = top + margin
+    ring("n", left - 800, well_bottom, right_p, well_top)
+    box("nwell", left - 1200, well_bottom - 400, right_p + 400, well_top + 400)
+    ring_corner(right_p, well_top, "vdd", top=True)
+
+    draw_verticals(tracks_n, "n")
+    draw_verticals(tracks_p, "p")
+    spine_left = right_p + 2500
+    spine_x = {net: spine_left + n * 1000 for n, net in enumerate(SPINES)}
+
+    # start-up leg: the sink switch reaches x through this one jumper
+    jumper("st", "x", spine_x.pop("st"), tracks_n)
+
+    capacitor(left + margin + 2000, well_top + 1500, spine_x)
+    draw_stubs(spine_x)
+    for net, x in spine_x.items():
+        ys = [y for one, y, _ in stubs if one == net]
+        box("met1", x - 200, min(ys) - 160, x + 200, max(ys) + 160)
+
+    for net in ("vdd", "vss", "vs", "x", "g", "sd"):
+        ys = sorted({y for one, y, _ in stubs if one == net})
+        label("met1", PROBED.get(net, net), spine_x[net], ys[len(ys) // 2])
+    for net in ("iref", "vbn", "xf"):
+        label("met2", net, min(x for one, x, _, _ in verticals if one == net), tracks_n[net])
+
+    library = gdstk.Library("thermo_core", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+
+
+def stack_length(group, contacted=False):
+    units = lengths(group)
+    return 2 * END + sum(units) + (CONTACTED_GAP if contacted else GAP) * (len(units) - 1)
+
+
+def common_centroid(first, second, split=False):
+    """Interleaved order, mirrored about the middle. With split, pairs of a two-column checkerboard."""
+    count = {first: ARRAYS[first]["parallel"], second: ARRAYS[second]["parallel"]}
+    if split:
+        rows = max(count.values())
+        return [(first, second) if n % 2 == 0 else (second, first) for n in range(rows)]
+    half = []
+    left = {name: count[name] // 2 for name in count}
+    while any(left.values()):
+        for name in (first, second):
+            if left[name]:
+                half.append(name)
+                left[name] -= 1
+    middle = [name for name in (first, second) if count[name] % 2]
+    return half + middle + half[::-1]
+
+
+def ring_corner(x, y, net, top=False):
+    y = y - 235 if top else y + 235
+    box("mcon", x - 320, y - 85, x - 150, y + 85)
+    stub(net, y, [x - 235])
+
+
+def jumper(net, to, x, tracks):
+    stub(net, tracks[net], [x])
+    stub(to, tracks[to], [x])
+    box("met1", x - 150, tracks[net], x + 150, tracks[to])
+
+
+def capacitor(x0, top, spine_x):
+    """MIM over the mirror array: met3 bottom plate to vss, capm with via3 to a met4 top plate on x."""
+    width, length = nm(CAPACITOR["w"]), nm(CAPACITOR["l"])
+    y0 = top - length
+    box("capm", x0, y0, x0 + width, top)
+    box("met3", x0 - 300, y0 - 300, x0 + width + 300, top + 300)
+    box("met4", x0, y0, x0 + width, top)
+    for dx in spread(width - 800, 200, 3000):
+        for dy in spread(length - 800, 200, 3000):
+            box("via3", x0 + 400 + dx, y0 + 400 + dy, x0 + 600 + dx, y0 + 600 + dy)
+
+    # plates out to their spines, above every stub of the arrays
+    tab = top + 1500
+    box("met3", x0 + width - 1000, tab - 250, spine_x["vss"] + 250, tab + 250)
+    box("met3", x0 + width - 1000, top, x0 + width + 300, tab + 250)
+    via2(spine_x["vss"], tab)
+    stub("vss", tab, [spine_x["vss"]])
+    box("met4", x0 + width - 1000, top - 1000, spine_x["x"] + 250, top)
+    via3(spine_x["x"], top - 500)
+    via2(spine_x["x"], top - 500)
+    stub("x", top - 500, [spine_x["x"]])
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/thermo_core.gds")
