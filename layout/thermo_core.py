@@ -6,8 +6,8 @@ import gdstk
 # array groups: unit w and l in um, units in series, stacks in parallel
 # a tuple of lengths gives each unit of a stack from its source end
 ARRAYS = {
-    "M1": dict(model="nfet_01v8_lvt", w=4, l=19, series=5, parallel=4),
-    "M2": dict(model="nfet_01v8", w=6, l=6, series=12, parallel=4),
+    "M1": dict(model="nfet_01v8_lvt", w=7, l=(1,) * 24 + (0.5,) * 10, series=34, parallel=4),
+    "M2": dict(model="nfet_01v8", w=7, l=1, series=9, parallel=4),
     "M3": dict(model="pfet_01v8", w=8, l=16, series=3, parallel=6),
     "M4": dict(model="pfet_01v8", w=8, l=16, series=3, parallel=6),
 }
@@ -254,8 +254,9 @@ def stub(net, y, xs):
 
 
 def array(rows, x0, y0, kind, drain_of, gate, strip):
-    """Rows of stacks bottom up, each row a list of (group or 'dummy:group', mirrored, x offset). Stubs on met2
-    leave every row to the right, at three heights inside the diffusion band and one over the gate bar."""
+    """Rows of stacks bottom up, each row a list of (group, mirrored, x offset). 'dummy:group' is a whole stack and
+    'end:group' one unit, both tied to the rail. Stubs on met2 leave every row to the right, at three heights inside
+    the diffusion band and one over the gate bar."""
     y, placed_rows = y0, []
     rail = "vss" if kind == "n" else "vdd"
     for entries in rows:
@@ -264,9 +265,10 @@ def array(rows, x0, y0, kind, drain_of, gate, strip):
         for name, mirror, offset in entries:
             group = ARRAYS[name.split(":")[-1]]
             lvt = group["model"].endswith("lvt")
-            dummy = name.startswith("dummy:")
+            dummy = ":" in name
+            units = lengths(group)[:1] if name.startswith("end:") else lengths(group)
             nets = (rail, rail, rail) if dummy else (rail, gate, drain_of[name])
-            placed.append(stack(x0 + offset, y, nm(group["w"]), lengths(group), kind, lvt, nets, mirror, dummy))
+            placed.append(stack(x0 + offset, y, nm(group["w"]), units, kind, lvt, nets, mirror, dummy))
         placed_rows.append((y, w, placed))
         y += w + ARRAY_GAP
         if len(placed_rows) < len(rows):
@@ -282,7 +284,9 @@ def array(rows, x0, y0, kind, drain_of, gate, strip):
                 drains.setdefault(one.nets[2], []).append(one.drain)
         for level, (net, xs) in enumerate(drains.items()):
             stub(net, heights[level + 1], xs)
-        stub(placed[0].nets[1], y + w + 425, [one.gate for one in placed])
+        gates = [one.gate for one in placed if one.nets[1] != rail]
+        if gates:
+            stub(gate, y + w + 425, gates)
     return top
 
 
@@ -329,15 +333,10 @@ def build(path):
     p_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("p")]
     margin, left = 2000, 2000
 
-    # M1 and M2, one stack a row, order mirrored about the middle, a dummy row at each end
+    # M1 and M2, a two-column checkerboard with dummy rows and a dummy unit at each end
     first, second = n_groups
-    order = common_centroid(first, second)
-    span = {name: stack_length(ARRAYS[name]) for name in n_groups}
-    span |= {"dummy:" + name: stack_length(ARRAYS[name], contacted=True) for name in n_groups}
-    widest = max(span.values())
-    names = ["dummy:" + order[0], *order, "dummy:" + order[-1]]
-    rows = [[(name, False, (widest - span[name]) // 2)] for name in names]
-    right_n = left + 2 * margin + widest
+    rows, width = two_columns(first, second, ends=True)
+    right_n = left + 2 * margin + width
     top = array(rows, left + margin, margin, "n", {first: "d1", second: "d2"}, "vs", (left - 800, right_n))
     ring("p", left - 800, 0, right_n, top + margin)
     ring_corner(right_n, 0, "vss")
@@ -355,12 +354,8 @@ def build(path):
     well_bottom = max(tracks_p.values()) + 1000
     end, height = row(PMOS_ROW, left + margin, well_bottom + margin, "p", False, "p")
     p_first, p_second = p_groups
-    half = max(stack_length(ARRAYS[p_first]), stack_length(ARRAYS[p_first], contacted=True))
-    centre_gap = 1000
-    pairs = common_centroid(p_first, p_second, split=True)
-    pairs = [("dummy:" + p_first, "dummy:" + p_second), *pairs, ("dummy:" + p_first, "dummy:" + p_second)]
-    rows = [[(one, False, 0), (other, True, half + centre_gap)] for one, other in pairs]
-    right_p = max(right_row, end + margin, left + 2 * margin + 2 * half + centre_gap + 800)
+    rows, width = two_columns(p_first, p_second)
+    right_p = max(right_row, end + margin, left + 2 * margin + width)
     top = array(rows, left + margin, well_bottom + 2 * margin + height + 1500, "p", {p_first: "p1", p_second: "p2"}, "g",
                 (left - 800, right_p))
     well_top = top + margin
@@ -394,26 +389,33 @@ def build(path):
     library.write_gds(path)
 
 
-def stack_length(group, contacted=False):
-    units = lengths(group)
+def stack_length(group, contacted=False, units=None):
+    units = lengths(group)[:units]
     return 2 * END + sum(units) + (CONTACTED_GAP if contacted else GAP) * (len(units) - 1)
 
 
-def common_centroid(first, second, split=False):
-    """Interleaved order, mirrored about the middle. With split, pairs of a two-column checkerboard."""
-    count = {first: ARRAYS[first]["parallel"], second: ARRAYS[second]["parallel"]}
-    if split:
-        rows = max(count.values())
-        return [(first, second) if n % 2 == 0 else (second, first) for n in range(rows)]
-    half = []
-    left = {name: count[name] // 2 for name in count}
-    while any(left.values()):
-        for name in (first, second):
-            if left[name]:
-                half.append(name)
-                left[name] -= 1
-    middle = [name for name in (first, second) if count[name] % 2]
-    return half + middle + half[::-1]
+def two_columns(first, second, ends=False):
+    """Rows of a checkerboard: each row holds a stack of either group facing one of the other, drains in the middle,
+    and rows alternate so that both groups share one centroid. Returns the rows and their width in nm."""
+    length = {name: stack_length(ARRAYS[name]) for name in (first, second)}
+    extra = sum(stack_length(ARRAYS[name], contacted=True) - length[name] for name in (first, second))
+    centre = 1000 + extra
+    end = max(stack_length(ARRAYS[name], units=1) for name in (first, second)) + 1740 if ends else 0
+    inner = length[first] + centre + length[second]
+
+    def entries(one, other, dummy):
+        if dummy:
+            spans = [stack_length(ARRAYS[one], contacted=True), stack_length(ARRAYS[other], contacted=True)]
+            found = [("dummy:" + one, False, end), ("dummy:" + other, True, end + inner - spans[1])]
+        else:
+            found = [(one, False, end), (other, True, end + length[one] + centre)]
+        if ends:
+            found = [("end:" + one, False, 0), *found, ("end:" + other, True, end + inner + 1740)]
+        return found
+
+    pairs = [(first, second) if n % 2 == 0 else (second, first) for n in range(max(ARRAYS[first]["parallel"], ARRAYS[second]["parallel"]))]
+    rows = [entries(*pairs[0], True), *(entries(*pair, False) for pair in pairs), entries(*pairs[-1], True)]
+    return rows, 2 * end + inner
 
 
 def ring_corner(x, y, net, top=False):
