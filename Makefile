@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder layout tables transfer typical test signoff check clean
+.PHONY: all decoder layout layout_png tables transfer typical test signoff check clean
 
 all: decoder
 
@@ -24,6 +24,9 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 # the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
 layout:
 	$(PYTHON) layout/thermo_core.py $(CORE_GDS)
+
+layout_png: layout
+	klayout -zz -r layout/draw_png.py -rd gds=$(CORE_GDS) -rd png=doc/thermo_core_layout.png
 
 # device tables and the design point
 tables:

@@ -1,4 +1,4 @@
-# draws doc/thermo_core_layout.png from the built GDS: klayout -zz -r layout/draw_png.py -rd gds=... -rd png=...
+# draws doc/thermo_core_layout.png from the built GDS (make layout_png)
 import pya
 
 colours = {

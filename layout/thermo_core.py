@@ -368,8 +368,10 @@ def build(path):
     spine_left = right_p + 2500
     spine_x = {net: spine_left + n * 1000 for n, net in enumerate(SPINES)}
 
+    leg_x = spine_x.pop("st")
+
     # start-up leg: the sink switch reaches x through this one jumper
-    jumper("st", "x", spine_x.pop("st"), tracks_n)
+    jumper("st", "x", leg_x, tracks_n)
 
     capacitor(left + margin + 2000, well_top + 1500, spine_x)
     draw_stubs(spine_x)
