@@ -49,6 +49,7 @@ CAPACITOR = dict(w=60, l=60)
 
 # spines left to right; x is last so that its met3 landing stays clear of the bottom plate
 SPINES = ["vss", "vdd", "vs", "d1", "d2", "g", "p1", "p2", "vcn", "vcp", "vbp", "sd", "st", "x"]
+# tracks bottom up; st lies next to x so that the start-up jumper crosses no other track
 CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs", "st", "x"]
 CHANNEL_P = ["x", "vs", "vcp", "vcn", "vbp", "sd", "p1", "p2", "vdd"]
 
@@ -99,7 +100,11 @@ def spread(span, size, pitch):
 
 def lengths(group):
     unit = group["l"]
-    return [nm(one) for one in unit] if isinstance(unit, (tuple, list)) else [nm(unit)] * group["series"]
+    if not isinstance(unit, (tuple, list)):
+        return [nm(unit)] * group["series"]
+    if len(unit) != group["series"]:
+        raise ValueError(f"{len(unit)} unit lengths for a stack of {group['series']}")
+    return [nm(one) for one in unit]
 
 
 # contacts and vias
