@@ -338,31 +338,40 @@ def build(path):
     p_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("p")]
     margin, left = 2000, 2000
 
-    # M1 and M2, a two-column checkerboard with dummy rows and a dummy unit at each end
-    first, second = n_groups
-    rows, width = two_columns(first, second, ends=True)
-    right_n = left + 2 * margin + width
-    top = array(rows, left + margin, margin, "n", {first: "d1", second: "d2"}, "vs", (left - 800, right_n))
-    ring("p", left - 800, 0, right_n, top + margin)
-    ring_corner(right_n, 0, "vss")
-
     # cascodes, follower, sinks and bias
-    bottom = top + margin + 1500
-    end, height = row(NMOS_ROW, left + margin, bottom + margin, "n", True, "n")
-    right_row = max(right_n, end + margin)
-    ring("p", left - 800, bottom, right_row, bottom + 2 * margin + height)
-    ring_corner(right_row, bottom, "vss")
-    tracks_n = channel(CHANNEL_N, bottom + 2 * margin + height + 1000)
+    end, height = row(NMOS_ROW, left + margin, margin, "n", True, "n")
+    right_row = end + margin
+    ring("p", left - 800, 0, right_row, 2 * margin + height)
+    ring_corner(right_row, 0, "vss")
+    tracks_n = channel(CHANNEL_N, 2 * margin + height + 1000)
     tracks_p = channel(CHANNEL_P, max(tracks_n.values()) + 1500)
 
-    # p-type devices, one well
-    well_bottom = max(tracks_p.values()) + 1000
-    end, height = row(PMOS_ROW, left + margin, well_bottom + margin, "p", False, "p")
+    # p-type devices of the cell and bias, in their own well
+    bottom = max(tracks_p.values()) + 1000
+    end, height = row(PMOS_ROW, left + margin, bottom + margin, "p", False, "p")
+    right_well = end + margin
+    well_top = bottom + 2 * margin + height
+    ring("n", left - 800, bottom, right_well, well_top)
+    box("nwell", left - 1200, bottom - 400, right_well + 400, well_top + 400)
+    ring_corner(right_well, bottom, "vdd")
+
+    # M1 and M2 beside them, a two-column checkerboard with dummy rows and a dummy unit at each end
+    # the array ring starts higher, so that the well's tie passes under it to the spine
+    first, second = n_groups
+    rows, width = two_columns(first, second, ends=True)
+    ring_left = right_well + 2000
+    right_n = ring_left + 800 + 2 * margin + width
+    top = array(rows, ring_left + 800 + margin, bottom + 1000 + margin, "n", {first: "d1", second: "d2"}, "vs",
+                (ring_left, right_n))
+    ring("p", ring_left, bottom + 1000, right_n, top + margin)
+    ring_corner(right_n, bottom + 1000, "vss")
+
+    # M3 and M4 above, in a second well
     p_first, p_second = p_groups
     rows, width = two_columns(p_first, p_second)
-    right_p = max(right_row, end + margin, left + 2 * margin + width)
-    top = array(rows, left + margin, well_bottom + 2 * margin + height + 1500, "p", {p_first: "p1", p_second: "p2"}, "g",
-                (left - 800, right_p))
+    well_bottom = max(top + margin, well_top) + 2500
+    right_p = max(right_row, right_n, left + 2 * margin + width)
+    top = array(rows, left + margin, well_bottom + margin, "p", {p_first: "p1", p_second: "p2"}, "g", (left - 800, right_p))
     well_top = top + margin
     ring("n", left - 800, well_bottom, right_p, well_top)
     box("nwell", left - 1200, well_bottom - 400, right_p + 400, well_top + 400)
