@@ -191,9 +191,11 @@ class Stack:
         self.source, self.drain, self.gate, self.nets = source, drain, gate, nets
 
 
-def stack(x0, y0, w, units, kind, lvt, nets, mirror=False, contacted=False):
-    """A horizontal diffusion strip with its gates joined by a poly bar above it. nets is (source, gate, drain).
-    A contacted stack has a column between every two gates and ties them all to its source on met1."""
+def stack(x0, y0, w, units, kind, lvt, nets, mirror=False, contacted=False, bar=0):
+    """A horizontal diffusion strip with its gates joined by a poly bar above it, at the row's widest strip.
+    nets is (source, gate, drain). A contacted stack has a column between every two gates and ties them all to its
+    source on met1."""
+    bar = max(w, bar)
     gap = CONTACTED_GAP if contacted else GAP
     total = 2 * END + sum(units) + gap * (len(units) - 1)
 
@@ -206,23 +208,23 @@ def stack(x0, y0, w, units, kind, lvt, nets, mirror=False, contacted=False):
     rect("diff", 0, 0, total, w)
     u = END
     for n, length in enumerate(units):
-        rect("poly", u, -130, u + length, w + 600)
+        rect("poly", u, -130, u + length, bar + 600)
         if contacted and n:
             column = at(u - 225) if not mirror else at(u - 55)
             diff_contacts(column, y0, y0 + w)
-            box("met1", column - 30, y0 + w // 2, column + 200, y0 + w + 585)
+            box("met1", column - 30, y0 + w // 2, column + 200, y0 + bar + 585)
         u += length + gap
-    rect("poly", -740, w + 250, total - END, w + 600)
-    poly_contact(at(-575), y0 + w + 425)
+    rect("poly", -740, bar + 250, total - END, bar + 600)
+    poly_contact(at(-575), y0 + bar + 425)
     source = at(60) if not mirror else at(230)
     drain = at(total - 230) if not mirror else at(total - 60)
     diff_contacts(source, y0, y0 + w)
     diff_contacts(drain, y0, y0 + w)
     implant(kind, lvt, min(at(0), at(total)), y0, max(at(0), at(total)), y0 + w)
     if contacted:
-        rect("met1", -735, w + 265, total - 30, w + 585)
+        rect("met1", -735, bar + 265, total - 30, bar + 585)
         for column in (source, drain):
-            box("met1", column - 30, y0 + w // 2, column + 200, y0 + w + 585)
+            box("met1", column - 30, y0 + w // 2, column + 200, y0 + bar + 585)
     return Stack(source + 85, drain + 85, at(-575), nets)
 
 
@@ -273,15 +275,16 @@ def array(rows, x0, y0, kind, drain_of, gate, strip):
             dummy = ":" in name
             units = lengths(group)[:1] if name.startswith("end:") else lengths(group)
             nets = (rail, rail, rail) if dummy else (rail, gate, drain_of[name])
-            placed.append(stack(x0 + offset, y, nm(group["w"]), units, kind, lvt, nets, mirror, dummy))
-        placed_rows.append((y, w, placed))
+            placed.append(stack(x0 + offset, y, nm(group["w"]), units, kind, lvt, nets, mirror, dummy, w))
+        narrowest = min(nm(ARRAYS[name.split(":")[-1]]["w"]) for name, _, _ in entries)
+        placed_rows.append((y, w, narrowest, placed))
         y += w + ARRAY_GAP
         if len(placed_rows) < len(rows):
             tap_strip("p" if kind == "n" else "n", *strip, y - 1200)
     top = y - ARRAY_GAP
 
-    for y, w, placed in placed_rows:
-        heights = [y + w * n // 4 for n in (1, 2, 3)]
+    for y, w, narrowest, placed in placed_rows:
+        heights = [y + narrowest * n // 4 for n in (1, 2, 3)]
         stub(rail, heights[0], [one.source for one in placed] + [one.drain for one in placed if one.nets[2] == rail])
         drains = {}
         for one in placed:
@@ -429,7 +432,10 @@ def two_columns(first, second, ends=False):
             found = [("end:" + one, False, 0), *found, ("end:" + other, True, end + inner + 1740)]
         return found
 
-    pairs = [(first, second) if n % 2 == 0 else (second, first) for n in range(max(ARRAYS[first]["parallel"], ARRAYS[second]["parallel"]))]
+    count = ARRAYS[first]["parallel"]
+    if ARRAYS[second]["parallel"] != count:
+        raise ValueError(f"{first} and {second} share every row, so they need the same number of stacks")
+    pairs = [(first, second) if n % 2 == 0 else (second, first) for n in range(count)]
     rows = [entries(*pairs[0], True), *(entries(*pair, False) for pair in pairs), entries(*pairs[-1], True)]
     return rows, 2 * end + inner
 
