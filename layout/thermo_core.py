@@ -47,13 +47,15 @@ PMOS_ROW = [
 # follower loop capacitor, top plate on x
 CAPACITOR = dict(w=60, l=60)
 
-# spines left to right; x is last so that its met3 landing stays clear of the bottom plate
+# spines left to right; st only holds the start-up jumper, and x is last so that its met3 landing stays clear of
+# the capacitor's bottom plate
 SPINES = ["vss", "vdd", "vs", "d1", "d2", "g", "p1", "p2", "vcn", "vcp", "vbp", "sd", "st", "x"]
 # tracks bottom up; st lies next to x so that the start-up jumper crosses no other track
 CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs", "st", "x"]
 CHANNEL_P = ["x", "vs", "vcp", "vcn", "vbp", "sd", "p1", "p2", "vdd"]
 
-# nets that testbenches probe, named as the flattened schematic names them
+# nets that testbenches probe, labelled with their flattened schematic names so that the extracted nets keep those
+# names (xcell_g) even where the layout does not match
 PROBED = {"g": "xcell/g", "sd": "xbias/sd"}
 
 LAYERS = {
