@@ -71,6 +71,7 @@ END = 290  # diffusion beyond a gate, with a contact column
 GAP = 210  # gate to gate on shared diffusion, no contact
 CONTACTED_GAP = 280
 TRACK = 700
+SPINE = 700
 ROW_GAP = 1200
 ARRAY_GAP = 2200  # room for a tap strip between rows
 
@@ -384,8 +385,7 @@ def build(path):
 
     draw_verticals(tracks_n, "n")
     draw_verticals(tracks_p, "p")
-    spine_left = right_p + 2500
-    spine_x = {net: spine_left + n * 1000 for n, net in enumerate(SPINES)}
+    spine_x = {net: right_p + 1500 + n * SPINE for n, net in enumerate(SPINES)}
 
     leg_x = spine_x.pop("st")
 
@@ -396,7 +396,7 @@ def build(path):
     draw_stubs(spine_x)
     for net, x in spine_x.items():
         ys = [y for one, y, _ in stubs if one == net]
-        box("met1", x - 200, min(ys) - 160, x + 200, max(ys) + 160)
+        box("met1", x - 160, min(ys) - 160, x + 160, max(ys) + 160)
 
     for net in ("vdd", "vss", "vs", "x", "g", "sd"):
         ys = sorted({y for one, y, _ in stubs if one == net})
