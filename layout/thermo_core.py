@@ -73,7 +73,7 @@ CONTACTED_GAP = 280
 TRACK = 700
 SPINE = 700
 ROW_GAP = 1200
-ARRAY_GAP = 2200  # room for a tap strip between rows
+ARRAY_GAP = 1600  # room for a tap strip between rows
 
 cell = gdstk.Cell("thermo_core")
 
@@ -283,7 +283,7 @@ def array(rows, x0, y0, kind, drain_of, gate, strip):
         placed_rows.append((y, w, narrowest, placed))
         y += w + ARRAY_GAP
         if len(placed_rows) < len(rows):
-            tap_strip("p" if kind == "n" else "n", *strip, y - 1200)
+            tap_strip("p" if kind == "n" else "n", *strip, y - 850)
     top = y - ARRAY_GAP
 
     for y, w, narrowest, placed in placed_rows:
