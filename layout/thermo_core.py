@@ -342,7 +342,7 @@ def draw_stubs(spine_x):
 def build(path):
     n_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("n")]
     p_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("p")]
-    margin, left = 2000, 2000
+    margin, left = 1500, 2000
 
     # cascodes, follower, sinks and bias
     end, height = row(NMOS_ROW, left + margin, margin, "n", True, "n")
