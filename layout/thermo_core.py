@@ -70,7 +70,7 @@ LABELS = {"met1": (68, 5), "met2": (69, 5)}
 END = 290  # diffusion beyond a gate, with a contact column
 GAP = 210  # gate to gate on shared diffusion, no contact
 CONTACTED_GAP = 280
-TRACK = 700
+TRACK = 620
 SPINE = 700
 ROW_GAP = 1200
 ARRAY_GAP = 1600  # room for a tap strip between rows
@@ -349,11 +349,11 @@ def build(path):
     right_row = end + margin
     ring("p", left - 800, 0, right_row, 2 * margin + height)
     ring_corner(right_row, 0, "vss")
-    tracks_n = channel(CHANNEL_N, 2 * margin + height + 1000)
-    tracks_p = channel(CHANNEL_P, max(tracks_n.values()) + 1500)
+    tracks_n = channel(CHANNEL_N, 2 * margin + height + 600)
+    tracks_p = channel(CHANNEL_P, max(tracks_n.values()) + 800)
 
     # p-type devices of the cell and bias, in their own well
-    bottom = max(tracks_p.values()) + 1000
+    bottom = max(tracks_p.values()) + 600
     end, height = row(PMOS_ROW, left + margin, bottom + margin, "p", False, "p")
     right_well = end + margin
     well_top = bottom + 2 * margin + height
