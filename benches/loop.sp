@@ -2,27 +2,16 @@ loop: op-amp loop gain in both ranges and the follower loop of the cell mirror
 .param code=16 rng=1
 .include benches/transfer.inc
 .include benches/drive.inc
+.include spice/thermo_core.spice
+.include spice/thermo_channel.spice
 
-* the channel is rebuilt from its blocks with two probes: one between the
-* cascode node x and the follower gate xf, one between the op-amp output and vout
-xbias vdd 0 iref vcn vcp vbn x vs cascode_bias
-xcell vdd 0 vs vcn vcp vbn x xf thermo_cell
+* open channel with both loops broken at its pins: follower loop from x to xf,
+* op-amp loop from the op-amp output to vout
+xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out thermo_channel_open
 vfollower xf x dc 0 ac 0
 ifollower 0 xf dc 0 ac 0
-xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
-xmux vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
-+ t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
-+ sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26
-+ sel27 sel28 sel29 sel30 sel31 vtap tap_mux
-xamp vdd 0 vs fb amp_out vbn opamp
 vamplifier vout amp_out dc 0 ac 0
 iamplifier 0 vout dc 0 ac 0
-xladder vdd 0 vout vtap fb rsel rselb gain_ladder
-xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
-+ sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24
-+ sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
-xpulls vdd 0 trim0 trim1 trim2 trim3 trim4 range pin_pulls
 
 * adc input
 xrsample vout vsample 0 sky130_fd_pr__res_high_po w=1.41 l=3.4

@@ -62,7 +62,7 @@ while rangeindex < 2
   end
   let npoints = length(temps)
   let vo = v(vout)
-  let vsense = v(xdut.vs)
+  let vsense = v(xdut.xchannel.vs)
 
   * mid-range point, gain and sensitivity
   let middle = 0
@@ -114,7 +114,7 @@ while rangeindex < 2
 
   * op-amp tail voltage over 0 to 70 c, for its saturation margin
   let inside = (temps ge 0) and (temps le 70)
-  let tail = vecmin(v(xdut.xamp.tail)*inside + 10*(1 - inside))
+  let tail = vecmin(v(xdut.xchannel.xamp.tail)*inside + 10*(1 - inside))
   if tail < tail_min
     let tail_min = tail
   end

@@ -1,7 +1,7 @@
-.subckt thermo_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
+.subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out
 
 * sensing core
-xcore vdd vss iref vs vbn x x thermo_core
+xcore vdd vss iref vs vbn x xf thermo_core
 
 * trim reference
 xstring vref vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
@@ -12,7 +12,7 @@ xmux vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t
 + sel28 sel29 sel30 sel31 vtap tap_mux
 
 * gain stage
-xamp vdd vss vs fb vout vbn opamp
+xamp vdd vss vs fb amp_out vbn opamp
 xladder vdd vss vout vtap fb rsel rselb gain_ladder
 
 * trim and range logic
@@ -21,4 +21,9 @@ xdecoder vdd vss trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 se
 + sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
 xpulls vdd vss trim0 trim1 trim2 trim3 trim4 range pin_pulls
 
+.ends thermo_channel_open
+
+* the loops close through the pins of the open channel, so the loop bench can break them there
+.subckt thermo_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
+xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x x vout thermo_channel_open
 .ends thermo_channel

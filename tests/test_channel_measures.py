@@ -83,5 +83,5 @@ def test_straight_line_has_no_nonlinearity():
 
 def test_missing_tap_fails():
     code, figures, log = run_with_channel("untrimmed.sp", "channel_ideal.cir",
-                                          edits=[("v(xdut.vtap)", "v(xdut.nothing)")])
+                                          edits=[("v(xdut.xchannel.vtap)", "v(xdut.nothing)")])
     assert code != 0 or "vtap_v" not in figures, log

@@ -32,5 +32,5 @@ def test_clipped_bottom_gives_negative_margin():
 
 
 def test_missing_tail_fails():
-    code, figures, log = run("span.sp", "span_clipped.cir", edits=[("xdut.xamp.tail", "xdut.xamp.nothing")])
+    code, figures, log = run("span.sp", "span_clipped.cir", edits=[("xdut.xchannel.xamp.tail", "xdut.xchannel.xamp.nothing")])
     assert code != 0 or "tail_min_v" not in figures, log

@@ -11,7 +11,7 @@ let vx = 0
 let s0 = 0
 dc temp 0 70 35
 let vo = v(vout)
-let vsense = v(xdut.vs)
+let vsense = v(xdut.xchannel.vs)
 let vx = vsense[1]
 let s0 = (vo[2] - vo[0])/70
 alterparam rng = 1

@@ -15,7 +15,7 @@ xbias vdd bias
 vtail tail 0 0.3
 rload vdd 0 1e12
 .ends stage
-.subckt standin vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
+.subckt standin_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
 bcode code 0 v = (v(trim0) > 0.9 ? 1 : 0) + (v(trim1) > 0.9 ? 2 : 0) + (v(trim2) > 0.9 ? 4 : 0)
 + + (v(trim3) > 0.9 ? 8 : 0) + (v(trim4) > 0.9 ? 16 : 0)
 bgain gain 0 v = v(range) > 0.9 ? 48 : 14
@@ -37,6 +37,9 @@ rpullrange range 0 1meg
 xcore vdd core
 xbias vdd bias
 xamp vdd stage
+.ends standin_open
+.subckt standin vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
+xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout standin_open
 .ends standin
 xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout standin
 rsample vout vsample 1k

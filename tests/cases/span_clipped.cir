@@ -9,12 +9,15 @@ vtransfer_s1 transfer_s1 0 -0.044299
 vtail tail 0 0.3
 rinput input 0 1meg
 .ends amplifier
-.subckt standin out
+.subckt standin_open out
 bvs vs 0 v = 0.82 - 0.001*(temper - 35)
 bfb fb 0 v = v(vs)
 btap vtap 0 v = 0.8122 + 0.000508*code
 bout out 0 v = max(min(gain*(v(vs) - v(vtap)) + v(vtap), top), bottom)
 xamp fb amplifier
+.ends standin_open
+.subckt standin out
+xchannel out standin_open
 .ends standin
 xdut vout standin
 rload vout 0 1meg
