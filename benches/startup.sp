@@ -24,8 +24,9 @@ rtrim4 trim4_source trim4 1k
 rrange range_source range 1k
 
 * the off state of the cell with the supply up: mirror gate and x at the rail, no current
-.ic v(xdut.xcore.x)={held*supply} v(xdut.xcore.xcell.g)={held*supply} v(xdut.vs)=0
+.ic v(xdut.x)={held*supply} v(xdut.xchannel.xcore.xcell.g)={held*supply} v(xdut.xchannel.vs)=0
 vcorner corner_vdd 0 {vdd}
+bcorner corner_temp 0 v = temper
 
 .control
 set num_threads=1
@@ -33,6 +34,8 @@ set num_threads=1
 * scalars kept across analyses live in the const plot
 setplot const
 let cornervdd = 0
+let cornertemp = 0
+let dietemp = 0
 let expected = 0
 let band = 0
 let rangepin = 0
@@ -48,6 +51,7 @@ let final = vector(6)*0
 let ripple = vector(6)*0
 op
 let cornervdd = v(corner_vdd)
+let cornertemp = v(corner_temp)
 
 * six runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state
 while index < 6
@@ -81,9 +85,20 @@ while index < 6
   alterparam delay = $&delayvalue
   alterparam held = 0
 
+  * range 1 starts with the die at 37 c, inside its window, so that it settles to a
+  * reading and not to a clipped rail; range 0 and the dead bias stay at the corner
+  let dietemp = 37
+  if rangepin = 0
+    let dietemp = cornertemp
+  end
+  if index = 4
+    let dietemp = cornertemp
+  end
+
   * expected output from the operating point
   alterparam ramp = 0
   reset
+  option temp = $&dietemp
   op
   let expected = v(vsample)
   let band = 0.1*abs(v(transfer_s1))
@@ -91,12 +106,34 @@ while index < 6
     let band = 0.1*abs(v(transfer_s0))
   end
 
-  * transient from all nodes at zero
+  * the ramps start from all nodes at zero. The off state is held by .ic through an
+  * operating point with every source up and released at the start, because uic takes
+  * each unset node as 0 when it charges the capacitors and lifted the mirror gate to 3.6 v
   alterparam ramp = $&rampvalue
   alterparam held = $&heldvalue
   reset
-  save vsample xdut.vs
-  tran 0.2u $&stop 0 0.5u uic
+  option temp = $&dietemp
+  save vsample xdut.xchannel.vs xdut.x xdut.xchannel.xcore.xcell.g
+  if heldvalue > 0.5
+    tran 0.2u $&stop 0 0.5u
+  else
+    tran 0.2u $&stop 0 0.5u uic
+  end
+
+  * every net that .ic sets must start where it was set; a net that is missing,
+  * as a layout fault can leave it, keeps the impossible value and stops the bench
+  let start_x = -1
+  let start_g = -1
+  let start_vs = -1
+  let start_x = v(xdut.x)[0]
+  let start_g = v(xdut.xchannel.xcore.xcell.g)[0]
+  let start_vs = v(xdut.xchannel.vs)[0]
+  let start_error = abs(start_x - heldvalue*supplyvalue) + abs(start_g - heldvalue*supplyvalue) + abs(start_vs)
+  if start_error > 1e-3
+    echo "run $&index starts $&start_error V away from its initial state: a net set by .ic is missing"
+    quit 1
+  end
+
   let const.final[index] = v(vsample)[length(time) - 1]
   * with iref absent the output only has to leave the window
   if index = 4
@@ -105,8 +142,8 @@ while index < 6
     let outside = abs(v(vsample) - expected) gt band
     let const.settle[index] = vecmax(outside*time) - delayvalue
     let late = time gt (delayvalue + 150e-6)
-    let vsmax = vecmax(v(xdut.vs)*late)
-    let vsmin = vecmin(v(xdut.vs)*late + 10*(1 - late))
+    let vsmax = vecmax(v(xdut.xchannel.vs)*late)
+    let vsmin = vecmin(v(xdut.xchannel.vs)*late + 10*(1 - late))
     let const.ripple[index] = vsmax - vsmin
   end
   let index = index + 1

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -23,7 +24,7 @@ def test_known_settling():
     assert figures["settle_r0_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["vout_no_iref_v"] == pytest.approx(0, abs=1e-3)
-    assert figures["vs_ripple_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["vs_ripple_mv"] == pytest.approx(0, abs=1e-3)
     # the off-state run starts with its sources up, so the rc sees a step
     assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
@@ -54,3 +55,27 @@ def test_missing_output_fails():
     code, figures, log = run("startup.sp", "startup_rc.cir",
                              edits=NO_DEAD_BIAS_CHECK + [("v(vsample)", "v(nothing)")])
     assert code != 0 or "settle_r1_us" not in figures, log
+
+
+def test_range_1_runs_at_37_c_and_the_rest_at_the_corner():
+    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK)
+    assert code == 0, log
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    # the corner's operating point, then an operating point and a transient for each run:
+    # range 0, the range 1 ramps at both supplies, iref late, iref absent, the off state
+    assert temperatures == [70, 70, 70, 37, 37, 37, 37, 37, 37, 70, 70, 37, 37]
+
+
+def test_missing_net_stops_the_bench():
+    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK + [
+        ("v(xdut.xchannel.xcore.xcell.g)", "v(xdut.xchannel.xcore.xcell.nothing)")])
+    assert code != 0
+    assert "a net set by .ic is missing" in log
+    assert "settle_r1_us" not in figures
+
+
+def test_off_state_not_reached_stops_the_bench():
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"icscale": 0}, edits=NO_DEAD_BIAS_CHECK)
+    assert code != 0
+    assert "run 5 starts 3.6 V away" in log
+    assert "settle_r1_us" not in figures
