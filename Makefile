@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 
-.PHONY: all decoder tables transfer typical test signoff check clean
+.PHONY: all decoder tables transfer typical crossings test signoff check clean
 
 all: decoder
 
@@ -33,6 +33,10 @@ transfer: decoder
 # the main job: the whole channel at typical
 typical: decoder
 	signoff sim signoff/thermo.toml function --corner tt
+
+# block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time
+crossings: decoder
+	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
