@@ -11,7 +11,7 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` (within `.ci/run` on a clean clone) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The benches that read at 37 C set the die temperature themselves, and the loop bench measures both loops at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+Every figure below comes from the schematic (no block is drawn yet), from one run of `signoff run signoff/thermo.toml` (within `.ci/run` on a clean clone) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -28,11 +28,11 @@ Every figure below comes from the schematic (no block is drawn yet), from one ru
 | phase margin, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 65.2 deg | 72.4 deg | 58.1 deg |
 | op-amp loop alone, range 0 and range 1 (loop) | | 72.6 and 85.1 deg | 73.4 and 85.3 deg | 71.6 and 84.7 deg |
 | settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 49.9 us | 51.5 us | 49.7 us |
-| the same, range 1, worst of the ramps and the off-state start (startup) | 200 us | 98.4 us | 62.9 us | 14.9 us |
+| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 92.4 us | 102.1 us | 83.0 us |
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.978 V |
 | power from the supply and both references (power) | 80 uW at tt | 48.2 uW | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 75.9, 70.7, 75.1 and 98.4 us). The phase-margin rows are set by the follower loop at every corner.
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 77.1, 70.8, 76.0 and 92.4 us). Its figures come from `signoff sim signoff/thermo.toml startup --corner C` at each corner, run after range 1 moved to 37 C, and the other rows are unchanged by that move. At 0 C and 70 C range 1 had settled onto a clipped rail, which gave the earlier 62.9 us at ss_cold and 14.9 us at ff_hot. The phase-margin rows are set by the follower loop at every corner.
 
 Rows still open, and parts not built yet, are listed in `signoff/pending` with their reasons. The range-0 nonlinearity misses its limit at every corner (2.1 to 2.4 C against 0.8 C), and doc/design_notes.rst records the attempts so far. The Verilog-A model, the logic bench and flow, the drawn core and three planted faults are not built yet.
 
@@ -59,16 +59,26 @@ The project needs ngspice, Yosys, the SKY130 kit under `PDK_ROOT`, Python 3 with
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses and calls `make check`. Two whole runs of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 376 s` and `ci time: 381 s` (about 6 minutes); earlier runs on other machines of the same kind took up to 16 minutes (968 s). Most of it is the sign-off run.
+`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, and `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/. CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. Two whole runs of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 376 s` and `ci time: 381 s` (about 6 minutes); earlier runs on other machines of the same kind took up to 16 minutes (968 s). Most of it is the sign-off run.
+
+`make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| slow_hot | ss | 1.62 V | 70 C | typical |
+| fast_cold | ff | 1.98 V | 0 C | typical |
+| fast_hot_low_supply | ff | 1.62 V | 70 C | typical |
+| slow_passives_low | ss | 1.62 V | 0 C | low |
+| fast_passives_high | ff | 1.98 V | 70 C | high |
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| spice | one subcircuit a block; `thermo_channel.spice` and `thermo_core.spice` are the levels above |
+| spice | one subcircuit a block; `thermo_channel.spice` (the open channel, whose two loops close at its pins, and thermo_channel, which closes them) and `thermo_core.spice` are the levels above |
 | rtl | the trim decoder and its synthesis script |
 | benches | the channel benches of the sign-off run, the nominal lines and the pin drive |
-| benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C` |
+| benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C`, and the crossing corners of `make crossings` |
 | tools | table and design-point scripts, netlist generators, the decoder netlist writer |
 | tests | tests of the project's own measurements and scripts; `tests/cases` holds their inputs, `tests/faults` the planted faults |
 | signoff | the sign-off configuration, the locked limits and the pending list |
