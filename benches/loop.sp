@@ -5,11 +5,14 @@ loop: op-amp loop gain in both ranges and the follower loop of the cell mirror
 .include spice/thermo_core.spice
 .include spice/thermo_channel.spice
 
-* open channel with both loops broken at its pins: follower loop from x to xf,
-* op-amp loop from the op-amp output to vout
+* channel with both loops open
 xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out thermo_channel_open
+
+* follower loop probe, x to xf
 vfollower xf x dc 0 ac 0
 ifollower 0 xf dc 0 ac 0
+
+* op-amp loop probe, op-amp output to vout
 vamplifier vout amp_out dc 0 ac 0
 iamplifier 0 vout dc 0 ac 0
 

@@ -85,8 +85,8 @@ while index < 6
   alterparam delay = $&delayvalue
   alterparam held = 0
 
-  * range 1 starts with the die at 37 c, inside its window, so that it settles to a
-  * reading and not to a clipped rail; range 0 and the dead bias stay at the corner
+  * die temperature
+  * range 1 starts at 37 c, inside its window, because at 0 c and 70 c it settles onto a clipped rail
   let dietemp = 37
   if rangepin = 0
     let dietemp = cornertemp
@@ -106,9 +106,9 @@ while index < 6
     let band = 0.1*abs(v(transfer_s0))
   end
 
-  * the ramps start from all nodes at zero. The off state is held by .ic through an
-  * operating point with every source up and released at the start, because uic takes
-  * each unset node as 0 when it charges the capacitors and lifted the mirror gate to 3.6 v
+  * ramps from all nodes at zero
+  * the off state starts from an operating point that .ic holds with every source up, since
+  * uic charges the capacitors as if each unset node sat at 0 and put the mirror gate at 3.6 v
   alterparam ramp = $&rampvalue
   alterparam held = $&heldvalue
   reset
@@ -120,8 +120,8 @@ while index < 6
     tran 0.2u $&stop 0 0.5u uic
   end
 
-  * every net that .ic sets must start where it was set; a net that is missing,
-  * as a layout fault can leave it, keeps the impossible value and stops the bench
+  * start state
+  * a net missing from the netlist keeps -1 here and stops the bench, as does an .ic that did not hold
   let start_x = -1
   let start_g = -1
   let start_vs = -1
@@ -130,7 +130,7 @@ while index < 6
   let start_vs = v(xdut.xchannel.vs)[0]
   let start_error = abs(start_x - heldvalue*supplyvalue) + abs(start_g - heldvalue*supplyvalue) + abs(start_vs)
   if start_error > 1e-3
-    echo "run $&index starts $&start_error V away from its initial state: a net set by .ic is missing"
+    echo "run $&index starts $&start_error V away from its initial state: a net set by .ic is missing or not held"
     quit 1
   end
 

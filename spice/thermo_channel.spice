@@ -23,7 +23,7 @@ xpulls vdd vss trim0 trim1 trim2 trim3 trim4 range pin_pulls
 
 .ends thermo_channel_open
 
-* the loops close through the pins of the open channel, so the loop bench can break them there
+* closes the follower loop (x to xf) and the op-amp loop (amp_out to vout), which the loop bench breaks at the open channel's pins
 .subckt thermo_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
 xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x x vout thermo_channel_open
 .ends thermo_channel
