@@ -13,8 +13,19 @@ xload 0 vs 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 
 .control
 set num_threads=1
-save v(vs) i(vcell) i(vleg)
-tran 0.05u 300u 0 0.1u uic
+save v(vdd) v(vs) v(x) v(xcell.g) i(vcell) i(vleg)
+* .ic holds the off state through the operating point, since uic charges the capacitors
+* as if vdd sat at 0 and started g near 3.2 v
+tran 0.05u 300u 0 0.1u
+
+* start state, where a missing net keeps -1
+let start_x = -1
+let start_g = -1
+let start_vs = -1
+let start_x = v(x)[0]
+let start_g = v(xcell.g)[0]
+let start_vs = v(vs)[0]
+let start_error = abs(start_x - v(vdd)[0]) + abs(start_g - v(vdd)[0] + 0.4) + abs(start_vs)
 
 let last = length(v(vs)) - 1
 let final = v(vs)[last]
@@ -28,8 +39,12 @@ meas tran leg avg i(vleg) from=250u to=300u
 let cell = -1
 meas tran cell avg i(vcell) from=250u to=300u
 
+if start_error > 1e-3
+  echo error: the run starts $&start_error V away from the held state
+end
+
 * each measure starts from a value it cannot produce, so a failed one is caught
-if settle > 0 & swing >= 0 & cell > 0
+if settle > 0 & swing >= 0 & cell > 0 & start_error < 1e-3
   let settle_us = settle * 1e6
   let swing_mv = swing * 1000
   let leg_na = abs(leg) * 1e9
