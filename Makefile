@@ -34,9 +34,10 @@ transfer: decoder
 typical: decoder
 	signoff sim signoff/thermo.toml function --corner tt
 
-# block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time
+# block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time;
+# CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
 crossings: decoder
-	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml
+	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml $(CROSSINGS)
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
