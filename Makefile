@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder layout layout_png tables transfer typical test signoff check clean
+.PHONY: all decoder layout layout_png tables transfer typical crossings test signoff check clean
 
 all: decoder
 
@@ -41,6 +41,11 @@ transfer: decoder
 # the main job: the whole channel at typical
 typical: decoder
 	signoff sim signoff/thermo.toml function --corner tt
+
+# block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time;
+# CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
+crossings: decoder
+	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml $(CROSSINGS)
 
 test:
 	cd tests && $(PYTHON) -m pytest -q

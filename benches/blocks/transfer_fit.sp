@@ -12,7 +12,7 @@ let s0 = 0
 op
 let tx = v(transfer_tx)
 dc temp $&tx $&tx 1
-let vx = v(xdut.vs)
+let vx = v(xdut.xchannel.vs)
 dc temp 0 70 70
 let vo = v(vout)
 let s0 = (vo[1] - vo[0])/70
