@@ -35,11 +35,11 @@ tables:
 	$(PYTHON) tools/plot_vs.py --tables build/tables --output doc/vs_temperature.png
 
 # constants of the nominal lines in benches/transfer.inc
-transfer: decoder
+transfer: decoder layout
 	signoff sim benches/blocks/channel.toml transfer_fit --corner tt
 
 # the main job: the whole channel at typical
-typical: decoder
+typical: decoder layout
 	signoff sim signoff/thermo.toml function --corner tt
 
 # block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time;
@@ -50,8 +50,9 @@ crossings: decoder
 test:
 	cd tests && $(PYTHON) -m pytest -q
 
+# every configuration runs even when one fails, so a failing channel never hides the core's verdict
 signoff: decoder layout
-	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
 check: decoder layout test signoff
 

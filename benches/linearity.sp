@@ -18,7 +18,7 @@ let inl = vecmax(abs(v(vout) - line))*70/abs(vhot - vcold)
 let vs_min = vecmin(v(xdut.xchannel.vs))
 
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
-let drive = v(vdd) - v(xdut.xchannel.xcore.xcell.g)
+let drive = v(vdd) - v(xdut.xchannel.g)
 let cell_drive_v = vecmin(drive)
 echo "cell_drive_v = $&cell_drive_v"
 echo "r0_inl_c = $&inl"

@@ -24,7 +24,7 @@ rtrim4 trim4_source trim4 1k
 rrange range_source range 1k
 
 * the off state of the cell with the supply up: mirror gate and x at the rail, no current
-.ic v(xdut.x)={held*supply} v(xdut.xchannel.xcore.xcell.g)={held*supply} v(xdut.xchannel.vs)=0
+.ic v(xdut.x)={held*supply} v(xdut.xchannel.g)={held*supply} v(xdut.xchannel.vs)=0
 vcorner corner_vdd 0 {vdd}
 bcorner corner_temp 0 v = temper
 
@@ -113,7 +113,7 @@ while index < 6
   alterparam held = $&heldvalue
   reset
   option temp = $&dietemp
-  save vsample xdut.xchannel.vs xdut.x xdut.xchannel.xcore.xcell.g
+  save vsample xdut.xchannel.vs xdut.x xdut.xchannel.g
   if heldvalue > 0.5
     tran 0.2u $&stop 0 0.5u
   else
@@ -126,7 +126,7 @@ while index < 6
   let start_g = -1
   let start_vs = -1
   let start_x = v(xdut.x)[0]
-  let start_g = v(xdut.xchannel.xcore.xcell.g)[0]
+  let start_g = v(xdut.xchannel.g)[0]
   let start_vs = v(xdut.xchannel.vs)[0]
   let start_error = abs(start_x - heldvalue*supplyvalue) + abs(start_g - heldvalue*supplyvalue) + abs(start_vs)
   if start_error > 1e-3

@@ -21,12 +21,12 @@ let shift_c = (vecmax(vo) - vecmin(vo))/abs(slope)
 let vs_shift_mv = 1000*(vecmax(vsense) - vecmin(vsense))
 
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
-let drive = v(vdd) - v(xdut.xchannel.xcore.xcell.g)
+let drive = v(vdd) - v(xdut.xchannel.g)
 let cell_drive_v = vecmin(drive)
 echo "cell_drive_v = $&cell_drive_v"
 
 * the start-up switch gate; near vss the leg carries leakage only
-let leg_gate_mv = 1000*vecmax(v(xdut.xchannel.xcore.xbias.sd))
+let leg_gate_mv = 1000*vecmax(v(xdut.xchannel.sd))
 echo "leg_gate_mv = $&leg_gate_mv"
 echo "shift_c = $&shift_c"
 echo "vs_shift_mv = $&vs_shift_mv"

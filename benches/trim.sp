@@ -29,7 +29,7 @@ let tx = v(transfer_tx)[0]
 let vx = v(transfer_vx)[0]
 let slope = v(transfer_s1)[0]
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
-let cell_drive_v = v(vdd)[0] - v(xdut.xchannel.xcore.xcell.g)[0]
+let cell_drive_v = v(vdd)[0] - v(xdut.xchannel.g)[0]
 echo "cell_drive_v = $&cell_drive_v"
 
 * steps and monotonicity in degrees of the nominal line

@@ -29,7 +29,7 @@ let vs_v = v(xdut.xchannel.vs)[0]
 let vtap_v = v(xdut.xchannel.vtap)[0]
 let input_mv = 1000*(v(xdut.xchannel.vs)[0] - v(xdut.xchannel.fb)[0])
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
-let cell_drive_v = v(vdd)[0] - v(xdut.xchannel.xcore.xcell.g)[0]
+let cell_drive_v = v(vdd)[0] - v(xdut.xchannel.g)[0]
 echo "cell_drive_v = $&cell_drive_v"
 
 * reading against the nominal range 1 line

@@ -54,10 +54,6 @@ SPINES = ["vss", "vdd", "vs", "d1", "d2", "g", "p1", "p2", "vcn", "vcp", "vbp", 
 CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs", "st", "x"]
 CHANNEL_P = ["x", "vs", "vcp", "vcn", "vbp", "sd", "p1", "p2", "vdd"]
 
-# nets that testbenches probe, labelled with their flattened schematic names so that the extracted nets keep those
-# names (xcell_g) even where the layout does not match
-PROBED = {"g": "xcell/g", "sd": "xbias/sd"}
-
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
@@ -400,7 +396,7 @@ def build(path):
 
     for net in ("vdd", "vss", "vs", "x", "g", "sd"):
         ys = sorted({y for one, y, _ in stubs if one == net})
-        label("met1", PROBED.get(net, net), spine_x[net], ys[len(ys) // 2])
+        label("met1", net, spine_x[net], ys[len(ys) // 2])
     for net in ("iref", "vbn", "xf"):
         label("met2", net, min(x for one, x, _, _ in verticals if one == net), tracks_n[net])
 

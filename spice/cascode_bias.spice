@@ -1,4 +1,4 @@
-.subckt cascode_bias vdd vss iref vcn vcp vbn st vs
+.subckt cascode_bias vdd vss iref vcn vcp vbn st vs sd
 
 * reference, iref into four vbn units
 XMR0 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 .subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out
 
 * sensing core
-xcore vdd vss iref vs vbn x xf thermo_core
+xcore vdd vss iref vs vbn x xf g sd thermo_core
 
 * trim reference
 xstring vref vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22

@@ -5,7 +5,7 @@ from benchdeck import run
 
 def test_quadratic_bow():
     code, figures, log = run("linearity.sp", "linearity_quadratic.cir",
-                             edits=[("v(vdd) - v(xdut.xchannel.xcore.xcell.g)", "1.3 + 0*v(vout)")])
+                             edits=[("v(vdd) - v(xdut.xchannel.g)", "1.3 + 0*v(vout)")])
     assert code == 0, log
     # 12.25 mV of bow at mid-range against a 0.91 V span over 70 C
     assert figures["r0_inl_c"] == pytest.approx(12.25e-3*70/0.91, rel=0.02)
@@ -15,5 +15,5 @@ def test_quadratic_bow():
 
 def test_missing_node_fails():
     code, figures, log = run("linearity.sp", "linearity_quadratic.cir",
-                             edits=[("v(vdd) - v(xdut.xchannel.xcore.xcell.g)", "1.3 + 0*v(vout)"), ("v(xdut.xchannel.vs)", "v(xdut.nothing)")])
+                             edits=[("v(vdd) - v(xdut.xchannel.g)", "1.3 + 0*v(vout)"), ("v(xdut.xchannel.vs)", "v(xdut.nothing)")])
     assert code != 0 or "vs_min_v" not in figures, log

@@ -68,7 +68,7 @@ def test_range_1_runs_at_37_c_and_the_rest_at_the_corner():
 
 def test_missing_net_stops_the_bench():
     code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK + [
-        ("v(xdut.xchannel.xcore.xcell.g)", "v(xdut.xchannel.xcore.xcell.nothing)")])
+        ("v(xdut.xchannel.g)", "v(xdut.xchannel.nothing)")])
     assert code != 0
     assert "a net set by .ic is missing" in log
     assert "settle_r1_us" not in figures

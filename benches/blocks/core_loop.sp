@@ -2,8 +2,8 @@ thermo core follower loop gain, broken between x and xf
 
 vdd vdd 0 {vdd}
 iref vdd iref 2u
-xbias vdd 0 iref vcn vcp vbn x vs cascode_bias
-xcell vdd 0 vs vcn vcp vbn x xf thermo_cell
+xbias vdd 0 iref vcn vcp vbn x vs sd cascode_bias
+xcell vdd 0 vs vcn vcp vbn x xf g thermo_cell
 * the follower gate is far stiffer than x at every frequency here, so voltage injection is exact enough
 vinj xf x dc 0 ac 1
 xload 0 vs 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

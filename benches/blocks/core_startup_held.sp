@@ -3,17 +3,17 @@ thermo core start-up from the held off state
 vdd vdd 0 {vdd}
 iref vdd iref 2u
 * the cell starts by itself from all nodes at zero, so this case holds it off to exercise the leg
-.ic v(x)={vdd} v(xcell.g)={vdd-0.4} v(vs)=0
+.ic v(x)={vdd} v(g)={vdd-0.4} v(vs)=0
 * ammeters on the cell supply and on the start-up leg
 vcell vdd vddc 0
 vleg st x 0
-xbias vdd 0 iref vcn vcp vbn st vs cascode_bias
-xcell vddc 0 vs vcn vcp vbn x x thermo_cell
+xbias vdd 0 iref vcn vcp vbn st vs sd cascode_bias
+xcell vddc 0 vs vcn vcp vbn x x g thermo_cell
 xload 0 vs 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1
-save v(vdd) v(vs) v(x) v(xcell.g) i(vcell) i(vleg)
+save v(vdd) v(vs) v(x) v(g) i(vcell) i(vleg)
 * .ic holds the off state through the operating point, since uic charges the capacitors
 * as if vdd sat at 0 and started g near 3.2 v
 tran 0.05u 300u 0 0.1u
@@ -23,7 +23,7 @@ let start_x = -1
 let start_g = -1
 let start_vs = -1
 let start_x = v(x)[0]
-let start_g = v(xcell.g)[0]
+let start_g = v(g)[0]
 let start_vs = v(vs)[0]
 let start_error = abs(start_x - v(vdd)[0]) + abs(start_g - v(vdd)[0] + 0.4) + abs(start_vs)
 

@@ -1,16 +1,5 @@
 * channel stand-in: an ideal gain stage on a -1 mv/c cell, a 0.508 mv trim step and 1 mohm pin pulls
 .param vdd=1.8 supplygain=0 pullup3=0 pulldown4=0
-.subckt cell vdd
-bdrive g 0 v = v(vdd) - 1.3
-.ends cell
-.subckt bias vdd
-vleg sd 0 0.005
-rload vdd 0 1e12
-.ends bias
-.subckt core vdd
-xcell vdd cell
-xbias vdd bias
-.ends core
 .subckt stage vdd
 vtail tail 0 0.3
 rload vdd 0 1e12
@@ -34,8 +23,8 @@ rpull3up trim3 vdd {pullup3 > 0.5 ? 1meg : 1e12}
 rpull4 trim4 vdd {pulldown4 > 0.5 ? 1e12 : 1meg}
 rpull4down trim4 0 {pulldown4 > 0.5 ? 1meg : 1e12}
 rpullrange range 0 1meg
-xcore vdd core
-xbias vdd bias
+bdrive g 0 v = v(vdd) - 1.3
+vleg sd 0 0.005
 xamp vdd stage
 .ends standin_open
 .subckt standin vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout

@@ -2,16 +2,9 @@ startup stand-in: the output follows iref through a 20 us rc, with the die at 70
 .param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0 heldextra=0 icscale=1
 .temp 70
 * heldextra lengthens the time constant of the off-state run alone, icscale spoils its initial state
-.subckt cell input
+.subckt standin_open in out x
 rmirror g 0 1meg
 cmirror g 0 1p
-rinput input 0 1e12
-.ends cell
-.subckt core input
-xcell input cell
-.ends core
-.subckt standin_open in out x
-xcore in core
 rx x 0 1meg
 bvsdrive vsdrive 0 v = v(in)
 rvs vsdrive vs 1k
@@ -28,7 +21,7 @@ vsupply vdd 0 pwl(0 {supply*(1 - ramp)} 10u {supply})
 ireference 0 iref pwl(0 {current*(1 - ramp)} {delay + 1n} {current*(1 - ramp)} {delay + 10u} {current})
 rireference iref 0 500k
 xdut iref vsample standin
-.ic v(xdut.x)={held*supply*icscale} v(xdut.xchannel.xcore.xcell.g)={held*supply*icscale} v(xdut.xchannel.vs)=0
+.ic v(xdut.x)={held*supply*icscale} v(xdut.xchannel.g)={held*supply*icscale} v(xdut.xchannel.vs)=0
 vcorner corner_vdd 0 1.8
 bcorner corner_temp 0 v = temper
 vtransfer_tx transfer_tx 0 35
