@@ -4,74 +4,104 @@ Design notes
 Design point
 ------------
 
-The cell is sized from device tables and candidate-cell curves made by ``make tables`` (``tools/gmid.py`` sweeps the schematic's own unit instances at 0, 27 and 70 C and at tt, ss and ff, and ``tools/design_point.py`` reads them). Candidate cells in the tables run the cascoded topology with ideal cascode bias lines and a bench vbn, so their figures are schematic figures with an ideal bias. ``tools/gmid.py --write-cell`` types the chosen candidate out as ``spice/thermo_cell.spice``, so the tables and the schematic use the same units.
+The cell is sized from device tables and candidate-cell curves made by ``make tables`` (``tools/gmid.py`` sweeps the schematic's own unit instances at 0, 27 and 70 C and at tt, ss and ff, and ``tools/design_point.py`` reads them). Candidate cells in the tables run the cascoded topology with ideal cascode bias lines and a bench vbn, so their figures are schematic figures with an ideal bias. ``tools/gmid.py --write-cell`` types the chosen candidate out as ``spice/thermo_cell.spice``, so the tables, the schematic and the layout use the same units.
 
-The table below is the output of ``python3 tools/design_point.py --tables build/tables`` (schematic, ideal bias). The closure column is the margin left of the 8.5 C half trim range after the corner error at 37 C, three times 1.3 sigma, and 0.3 C. The sigma adds the plan's allowances for the op-amp (0.5 mV), string and ladder (0.3 mV) and the rest (0.2 mV) to the simulated threshold and mirror terms.
+The kit bins the mobility exponent and the threshold temperature coefficient with length, width and product terms, so each unit is judged by its effective value, ute + lute/Leff + wute/Weff + pute/(Leff Weff) with lengths in metres and Leff = L - 2 lint (``tools/gmid.py``, ``effective``). The first landed units (lvt 4/19 against standard 6/6) have -1.22 against -1.83, so the mobility drift bent range 0 by more than 2 C. Candidate p pairs lvt 7/1 (-1.01) and 7/0.5 (-1.02) units with standard 7/1 units (-0.89), brings Vs down to about 0.68 V, where the remaining bend is small, and uses the count of 0.5 um units in M1's stacks to pull the corner shift back, because the lvt corner factor grows faster with 1/l than the standard one.
+
+The table below is the output of ``make tables`` (``build/tables/design_point.txt``, schematic, ideal bias). Every candidate has four parallel stacks in M1 and M2 and the landed mirror (pfet_01v8 8/16, 3 in series, 6 in parallel). The closure column is the margin left of the 8.5 C half trim range after the corner error at 37 C, three times 1.3 sigma, and 0.3 C. The sigma adds the allowances for the op-amp (0.5 mV), string and ladder (0.3 mV) and the rest (0.2 mV) to the simulated threshold and mirror terms.
 
 .. list-table::
    :header-rows: 1
 
    * - candidate
-     - w1
-     - corner
-     - Vs at 35 C (V)
-     - TC (mV/C)
-     - range-0 INL (C)
-     - shift of Vs at 37 C (mV)
-     - sigma (mV)
-     - M1 headroom (V)
-     - I1 (uA)
-     - closure margin (C)
-   * - o (chosen)
-     - 2.80
-     - tt / ss / ff
-     - 0.822 / 0.824 / 0.820
-     - -0.918 / -0.919 / -0.918
+     - M1 stack (lvt) / M2 stack (standard)
+     - effective ute M1 / M2
+     - effective kt1 M1 / M2 (V)
+     - Vs at 35 C, tt (V)
+     - shift of Vs at 37 C, ss / ff (mV)
+     - range-0 INL, tt / ss / ff (C)
+     - sigma, tt (C)
+     - closure, worst (C)
+   * - o (first landing)
+     - 5 x 4/19 / 12 x 6/6
+     - -1.221 / -1.829
+     - -0.2547 / -0.3172
+     - 0.822
+     - +1.89 / -1.90
      - 2.24 / 2.07 / 2.42
-     - 0 / +1.89 / -1.90
-     - 1.00 / 0.99 / 1.00
-     - 0.212 / 0.210 / 0.213
-     - 2.95 / 2.66 / 3.26
-     - 3.99 / 1.95 / 1.91
-   * - b
-     - 2.65
-     - tt / ss / ff
-     - 0.798 / 0.800 / 0.795
-     - -0.898 / -0.900 / -0.896
-     - 2.21 / 2.01 / 2.40
-     - 0 / +2.59 / -2.63
-     - 0.96 / 0.96 / 0.97
-     - 0.230 / 0.229 / 0.232
-     - 3.26 / 2.94 / 3.61
-     - 4.04 / 1.18 / 1.11
+     - 1.09
+     - 1.91
+   * - c
+     - 32 x 7/1 / 10 x 7/1
+     - -1.010 / -0.887
+     - -0.2566 / -0.2727
+     - 0.705
+     - +3.95 / -4.49
+     - 0.34 / 0.14 / 0.58
+     - 0.99
+     - -0.25
+   * - e
+     - 30 x 7/1 + 6 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2572 / -0.2727
+     - 0.683
+     - +1.74 / -2.61
+     - 0.14 / 0.35 / 0.36
+     - 0.99
+     - 1.77
+   * - f
+     - 28 x 7/1 + 8 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2574 / -0.2727
+     - 0.685
+     - +0.96 / -1.89
+     - 0.18 / 0.31 / 0.42
+     - 1.00
+     - 2.46
+   * - j
+     - 26 x 7/1 + 10 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2577 / -0.2727
+     - 0.689
+     - +0.17 / -1.16
+     - 0.22 / 0.27 / 0.47
+     - 1.01
+     - 3.16
+   * - m
+     - 25 x 7/1 + 11 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2578 / -0.2727
+     - 0.690
+     - -0.24 / -0.78
+     - 0.24 / 0.26 / 0.49
+     - 1.02
+     - 3.53
+   * - p (chosen)
+     - 24 x 7/1 + 10 x 7/0.5 / 9 x 7/1
+     - -1.011 / -0.887
+     - -0.2577 / -0.2727
+     - 0.679
+     - +0.12 / -1.21
+     - 0.13 / 0.44 / 0.33
+     - 1.03
+     - 3.10
    * - q
-     - 2.21
-     - tt / ss / ff
-     - 0.740 / 0.745 / 0.735
-     - -0.890 / -0.902 / -0.879
-     - 1.42 / 1.21 / 1.65
-     - 0 / +5.11 / -5.23
-     - 0.88 / 0.88 / 0.88
-     - 0.299 / 0.294 / 0.303
-     - 1.87 / 1.68 / 2.06
-     - 4.37 / -1.38 / -1.49
-   * - r
-     - 1.86
-     - tt / ss / ff
-     - 0.674 / 0.681 / 0.667
-     - -0.929 / -0.951 / -0.909
-     - 0.53 / 0.29 / 0.76
-     - 0 / +6.86 / -7.04
-     - 0.82 / 0.83 / 0.82
-     - 0.367 / 0.360 / 0.374
-     - 1.18 / 1.06 / 1.31
-     - 4.77 / -2.64 / -2.78
+     - 29 x 7/1 + 11 x 7/0.5 / 11 x 7/1
+     - -1.011 / -0.887
+     - -0.2576 / -0.2727
+     - 0.686
+     - +0.19 / -1.20
+     - 0.17 / 0.32 / 0.41
+     - 0.99
+     - 3.23
 
-Candidate o closes the trim range at every corner with 1.9 C in hand. Closure for o at ss is 2.05 C of corner error plus 3 x 1.3 x 1.08 C plus 0.3 C, which is 6.56 C against 8.5 C. Candidate b misses the TC budget of -0.9 mV/C at ff, and q and r fail the closure and put Vs below the op-amp's 0.75 V input floor.
+Candidate p is chosen. It keeps every corner's range-0 bend below 0.45 C with the fewest units of the candidates that close the trim with 3 C in hand (172 threshold units against 204 for q), and its corner shift at 37 C stays within 1.3 mV. M1 keeps 0.31 V above its saturation voltage at ss and 0 C. Candidate c, with no short units, leaves 4 mV of corner shift and misses the closure. Candidates m and j close with more margin but bend more at ff.
+
+Vs now sits between 0.64 V (70 C) and 0.71 V (0 C), below the 0.75 V that the first plan asked of the op-amp input. The nfet_01v8_lvt input pair is kept, because its tail of vbn units still has 0.14 V in hand at 0.63 V of input at ss and 0 C and 0.16 V at ss and 70 C (``benches/blocks/amp_dc.sp`` with the input moved to 0.63 V, ``signoff sim benches/blocks/amp.toml amp_dc --corner ss_cold``, also with ``--at temp=70``). The crossing point of the two nominal lines moved from 35 C to 39 C, so that the four trimmed end outputs keep about the same distance from the op-amp's swing limits at ss_cold (0.087 V on the schematic, span bench). The string's mid code sits at Vs at 39 C at tt (0.6746 V) with a 0.54 mV step, and the ladder is 1,078 units with the range-1 node 6 units and the range-0 node 64 units above the tap.
 
 .. figure:: vs_temperature.png
 
-   Vs of candidate o against temperature at ss, tt and ff (schematic, ideal bias, from ``make tables``; the plot is written by ``tools/plot_vs.py``).
+   Vs of candidate p against temperature at ss, tt and ff (schematic, ideal bias, from ``make tables``; the plot is written by ``tools/plot_vs.py``).
 
 Devices and bins
 ----------------
@@ -84,13 +114,13 @@ Devices and bins
      - bin
      - reason
    * - M1, nfet_01v8_lvt
-     - 4/19, 5 in series, 4 in parallel (1,520 um2)
-     - nlowvt_model.17
-     - ute -1.10, matched to M2
+     - 7/1, 24 in series, and 7/0.5, 10 in series, in each of 4 parallel stacks (812 um2)
+     - nlowvt_model.4 and nlowvt_model.5
+     - effective ute -1.01 and -1.02, paired with M2; the 0.5 um units set the corner shift
    * - M2, nfet_01v8
-     - 6/6, 12 in series, 4 in parallel (1,728 um2)
-     - nshort_model.10
-     - ute -1.12; its W/L sets w1 = 2.8 and Vs near 0.82 V
+     - 7/1, 9 in series, 4 in parallel (252 um2)
+     - nshort_model.4
+     - effective ute -0.89; its W/L sets w1 = 2.0 and Vs near 0.68 V
    * - M3, M4, pfet_01v8
      - 8/16, 3 in series, 6 in parallel (2,304 um2 each)
      - pshort_model.1
@@ -115,7 +145,7 @@ Devices and bins
 Block figures
 -------------
 
-These come from the design-time block benches in ``benches/blocks`` (schematic), run as ``signoff sim benches/blocks/NAME.toml BENCH --corner C``.
+These come from the design-time block benches in ``benches/blocks`` (schematic), run as ``signoff sim benches/blocks/NAME.toml BENCH --corner C`` on the second design point, with ``--samples 30`` for the mismatch rows.
 
 .. list-table::
    :header-rows: 1
@@ -125,35 +155,132 @@ These come from the design-time block benches in ``benches/blocks`` (schematic),
      - ss_cold
      - ff_hot
    * - Vs at 35 C (V), core bench ``core_vs``
-     - 0.8222
-     - 0.8242
-     - 0.8201
+     - 0.6785
+     - 0.6788
+     - 0.6771
+   * - range-0 bend of Vs over 0 to 70 C (C), ``core_vs``
+     - 0.13
+     - 0.42
+     - 0.34
    * - mismatch sigma of Vs at 37 C, 30 seeds (mV), ``core_mismatch``
-     - 0.768
-     - 0.761
-     - 0.773
+     - 0.890
+     - 0.948
+     - 0.847
    * - follower loop phase margin, ``core_loop``
-     - 67.3 deg
-     - 74.6 deg
-     - 60.6 deg
+     - 68.1 deg
+     - 69.2 deg
+     - 69.0 deg
    * - start-up leg residual, ``core_startup``
-     - 2.2 pA (0.26 ppm)
-     - 1.8 pA
-     - 3.8 pA (0.52 ppm)
-   * - op-amp input offset sigma, 30 seeds (mV), ``amp_offset``
+     - 2.1 pA (0.19 ppm)
+     - 1.8 pA (0.17 ppm)
+     - 3.9 pA (0.38 ppm)
+   * - op-amp input offset sigma, 30 seeds (mV), ``amp_offset`` (first design point, op-amp unchanged since)
      - 0.475
      - not run
      - not run
    * - trim step (mV), ``tap_dc``
-     - 0.550
-     - 0.550
-     - 0.550
+     - 0.540
+     - 0.541
+     - 0.541
    * - source resistance at the mid tap (kOhm), ``tap_dc``
-     - 26.6
-     - 29.8
-     - 23.3
+     - 29.5
+     - 33.0
+     - 25.8
 
-The tap-step and resistance figures were taken before the string was re-centred on Vs at 35 C (0.8222 V) with a 0.508 mV step, which is 0.55 C of the cell's TC at tt.
+Layout of the core
+------------------
+
+``layout/thermo_core.py`` draws the cell and its bias with gdstk into ``build/layout/thermo_core.gds`` (``make layout``). The table at the top of the script holds each array's unit size, series count and parallel count, and the units are the schematic's own. A series stack shares one diffusion strip, with no contact between its gates.
+
+- M1 and M2 form one common-centroid array of two columns, in which each row holds a stack of one device and a stack of the other, alternating from row to row, with the drains facing the middle. A row of dummies lies above and below, and a one-unit dummy closes each outer end.
+- M3 and M4 form a second array of the same pattern, with dummy rows above and below.
+- A tap strip runs between every two array rows and joins the guard ring at both ends, and every group has its own ring. Each group of PMOS devices has its own nwell.
+- The cascodes, the follower and its sinks, the bias generator and the start-up leg sit in one n-type row and one p-type row.
+- The 60 um by 60 um MIM capacitor at x lies over the mirror array, with its bottom plate on vss and its top plate through via3 to met4.
+- Wiring is straight: met1 verticals, met2 tracks and one met1 spine a net. The start-up leg reaches x through one jumper, which the planted start-up fault removes.
+
+Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen, extracts 2,228 fF of wiring capacitance, and gives a follower-loop margin of 69.3, 70.3 and 70.4 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 19,202 um2 (thermo_core.area_um2, the same run), about twice the 0.01 mm2 the plan expected. The mirror array, with the capacitor over it, and the M1/M2 array take most of it. The planted fault that leaves the lvt implant off M1 fails LVS.
+
+.. figure:: thermo_core_layout.png
+
+   The drawn core (``make layout_png``, drawn with KLayout from the GDS of ``make layout``).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the corners that cross process, supply, temperature and passives within the specification's ranges (``make crossings``, ``benches/blocks/crossings.toml``, schematic, one run a bench and corner). Every block worked at every crossing. The core benches sweep or set temperature themselves, so slow_hot repeats ss_cold for ``core_vs`` and ``core_startup``, and the passives corners repeat their process corner for the core, which has only the MIM capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_hot (ss, 1.62 V, 70 C)
+     - fast_cold (ff, 1.98 V, 0 C)
+     - fast_hot_low_supply (ff, 1.62 V, 70 C)
+     - slow_passives_low (ss, 1.62 V, 0 C, low)
+     - fast_passives_high (ff, 1.98 V, 70 C, high)
+   * - range-0 bend of Vs, ``core_vs`` (C)
+     - 0.42
+     - 0.34
+     - 0.33
+     - 0.42
+     - 0.34
+   * - follower loop phase margin, ``core_loop`` (deg)
+     - 79.7
+     - 61.0
+     - 70.9
+     - 65.3
+     - 72.5
+   * - start-up settling from all nodes at zero, ``core_startup`` (us)
+     - 25.8
+     - 26.0
+     - 23.9
+     - 23.8
+     - 25.1
+   * - start-up leg residual, ``core_startup`` (ppm of the cell current)
+     - 0.43
+     - 0.13
+     - 0.35
+     - 0.17
+     - 0.39
+   * - op-amp tail margin at 0.63 V of input, ``amp_dc`` (V)
+     - 0.101
+     - 0.111
+     - 0.136
+     - 0.074
+     - 0.138
+   * - op-amp swing, low and high, ``amp_dc`` (V)
+     - 0.130 / 1.365
+     - 0.113 / 1.737
+     - 0.131 / 1.346
+     - 0.113 / 1.395
+     - 0.130 / 1.705
+   * - op-amp loop phase margin, range 0 and range 1, ``amp_loop`` (deg)
+     - 72.9 / 86.0
+     - 71.5 / 85.6
+     - 71.8 / 85.7
+     - 72.4 / 85.9
+     - 72.3 / 85.8
+   * - trim step, ``tap_dc`` (mV)
+     - 0.536
+     - 0.543
+     - 0.535
+     - 0.549
+     - 0.533
+   * - source resistance at the mid tap, ``tap_dc`` (kOhm)
+     - 30.1
+     - 29.2
+     - 30.3
+     - 24.8
+     - 34.4
+   * - tap switch resistance, ``tap_dc`` (Ohm)
+     - 82
+     - 22
+     - 53
+     - 70
+     - 28
+
+The lowest follower margin lies at fast_cold (61.0 degrees against 66.2 at ff_hot), which the sign-off corners do not reach. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
 
 Design failures
 ---------------
@@ -171,11 +298,12 @@ Follower loop margin
    With 4 pF at x and 1.5 uA in the follower, the loop had 39 degrees at tt, set by the 37 pF mirror gate pole near 185 kHz. The capacitor is now 7.2 pF with 2 uA in the follower, for 60 degrees or more at every corner.
 
 Range-0 curvature
-   The cell bends 2.1 to 2.4 C over 0 to 70 C against the 0.8 C limit. Matched mobility exponents do not remove the bend. A bare crossing of the M1 and M2 stacks with an ideal current ratio already bends 2.2 C, so the bend comes from the devices' moderate-inversion characteristics, not from the mirror. The attempts so far are recorded below. The row stays open.
+   The first landed cell bent 2.1 to 2.4 C over 0 to 70 C against the 0.8 C limit. Its units had been paired on the bins' base mobility exponents, but the kit adds length and width terms, and the effective values differed by 0.61 (-1.22 lvt against -1.83 standard), so the mobility drift was never removed. The ideal-ratio check of the third attempt kept that drift, so it could not separate it from the devices' moderate-inversion bend. The fourth attempt closed the row. The attempts are recorded below.
 
-   1. Units in bins with matched mobility exponents (candidate o): 2.07 to 2.42 C.
+   1. Units in bins with matched base exponents (candidate o): 2.07 to 2.42 C.
    2. Single units in other bin pairs: 2.6 to 3.9 C.
-   3. Lower w1 (candidates q and r): 0.29 to 1.65 C, but Vs falls to 0.67 to 0.74 V, below the op-amp input floor, and the trim closure fails by up to 2.8 C.
+   3. Lower w1 (candidates q and r of the first tables): 0.29 to 1.65 C, but Vs fell to 0.67 to 0.74 V, below the op-amp input floor of the time, and the trim closure failed by up to 2.8 C.
+   4. Units paired on effective exponents (lvt 7/1 and 7/0.5 against standard 7/1), Vs near 0.68 V and the corner shift pulled back by the 0.5 um units (candidate p, design-point table above): 0.13 / 0.44 / 0.33 C at tt / ss / ff in the tables and 0.14 / 0.40 / 0.36 C in the linearity bench on the schematic (``signoff sim signoff/thermo.toml linearity --corner C``). The op-amp input and the crossing point followed (design point above).
 
 Start-up without the leg
    The 7.2 pF at x holds x low while the supply ramps, so the mirror conducts early and the cell starts from all nodes at zero even with the start-up leg cut (76 us at tt with the leg cut, in a run of the startup bench on a patched copy). A cut leg therefore does not move the ramp figures. From the cell's zero-current state (x and the mirror gate at the rail, Vs at 0, supply up) the cell stays off without the leg (Vs 31 mV after 300 us at tt) and settles in about 100 us with it. The startup bench runs that case too, and the range-1 start-up row takes the worst of it and the ramp cases, so the planted leg fault fails startup_r1. A bench that stops with an error does not count as a caught fault, and the sign-off run's goals can bound only the figures of specification rows, so the off-state case could not stand apart as a goal.
@@ -201,8 +329,36 @@ Pull-down strength
 Slow closed-loop DC sweeps
    Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
 
+Core mismatch bench temperature
+   The ``core_mismatch`` bench printed its figures as Vs at 37 C but took them from an operating point at the corner's temperature (27 C at tt), so it read 0.685 V where the channel benches read 0.676 V. It now takes a one-step temperature sweep at 37 C.
+
 Bench faults
    Several bench faults were met and fixed: vectors made inside a control loop were lost at the next analysis (persistent values now live in the const plot), ``>`` in a ``let`` was read as output redirection, a failed measure of an unsaved vector wrote 0, and a deck's own ``.temp`` is refused by the sign-off run (points at 37 C are one-step temperature sweeps from 37 C, and the function transient sets 37 C after its search). A loop check that wanted the phase within 10 degrees of 0 at 10 Hz refused the follower loop, whose dominant pole lies near 20 Hz; the sweep now starts at 0.1 Hz, where a loop is still refused beyond 10 degrees (on the schematic all three loops read within 0.3 degrees of 0 there at tt, ss_cold and ff_hot, ``signoff sim signoff/thermo.toml loop --corner C`` with the phase printed for the purpose). ``vector(n)`` holds 0 to n-1, not zeros, which gave a start-up ripple of 4 V in a stand-in test until every such vector was multiplied by 0.
 
 Loop bench out of range
    At ss_cold (0 C) and ff_hot (70 C) range 1 sits far outside its output window, so the op-amp saturated and its loop gain read -49 dB with no unity crossing. The loop bench now prints the output at the corner's temperature and then measures every loop with the die at 37 C, while the corner still sets process, supply and passives.
+
+Range-1 start-up on a clipped rail
+   At ss_cold (0 C) and ff_hot (70 C) range 1 lies outside its 25 to 45 C window, so its start-up cases settled onto a clipped output (11.8 us at ff_hot with vout at 0.006 V) and the row measured nothing useful. Every range-1 case now runs with the die at 37 C at every corner, and range 0 stays at the corner's temperature.
+
+False off state from uic
+   The off-state start first used ``uic`` with ``.ic`` values. ``uic`` takes every node without a value as 0, vdd included, and charged the mirror gate to 3.6 V in the channel's case and 3.2 V in ``core_startup_held`` instead of the rail. The ``.ic`` values are now held through an operating point with every source up, and the bench reads x, g and vs back at t = 0 and stops when a net is missing or the start state did not hold.
+
+Probes into a flat extracted core
+   The extracted core is flat and keeps only its pins, and the sign-off run renames an inner path only where the drawn cell is instantiated at a deck's top level. The benches reached the mirror gate as ``xdut.xchannel.xcore.xcell.g``, which would not resolve on the extraction. The mirror gate g and the start-up sense node sd are now pins of the core, labelled in the layout's top cell, and benches probe them at the channel level.
+
+Stand-in tests tied to the product's constants
+   The bench tests ran each bench's control section on stand-in circuits but read the nominal lines from ``benches/transfer.inc``, so moving the crossing point to 39 C failed six tests whose answers had been worked out for the old lines. The tests now include a fixed copy of the old lines from ``tests/cases``.
+
+Layout, first DRC run
+   The array routine reused its row coordinate inside the stub loop, returned a wrong top edge, and drew the guard ring through the last rows, which failed 43 rule groups. The top edge is now taken before the loop.
+
+Layout, latch-up spacing
+   Magic's rules LU.2 and LU.3 (diffusion more than 15 um from a tap) failed in the 100 um wide arrays. A tap strip now runs between every two array rows and joins the ring at both ends.
+
+Layout, rows of unequal unit widths
+   With rows that mixed unit widths, the gate bar and the stubs followed the widest strip, which left gates and drains of the narrower stacks open in LVS. Each stack's bar now sits at the row's widest strip and its stubs inside the narrowest.
+
+Crossings table parser
+   The first ``make crossings`` run refused the op-amp benches, because a figure printed more than once in a run is summarised as its lowest and highest values (``below=0.55..0.73``), which the table script took for a garbled line. Ranges are now kept and printed as such.
+

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - DR14
      - The op-amp tail left saturation at the lowest vs.
      - medium
-     - A tail with a low saturation voltage, vs kept at 0.75 V or more, and the margin printed.
-     - span and loop benches print the tail margin; linearity bench prints the lowest vs
+     - A tail with a low saturation voltage and the margin printed. Since the second design point vs falls to 0.64 V at 70 C, and the tail keeps 0.07 to 0.14 V at 0.63 V of input at every crossing corner (R3-3).
+     - span bench prints the lowest tail voltage (0.24 V at ss_cold, extracted core); linearity bench prints the lowest vs; amp_dc at the crossings (make crossings)
    * - DR15
      - A floating decoder input settled near mid-rail, drew crowbar current and selected an undefined code.
      - medium
@@ -90,8 +90,8 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - DR16
      - Unmatched mobility exponents bent range 0 by about 3 C.
      - major
-     - Units in bins whose exponents match; the design point prints each candidate's nonlinearity.
-     - linearity bench at every corner; design-point nonlinearity column
+     - The first fix compared the bins' base exponents, which the kit's length and width terms move, so the landed units still differed by 0.61 in effective ute and range 0 bent 2.1 to 2.4 C (R3-1). Units are now paired on their effective exponents (lvt 7/1 and 7/0.5 at -1.01 against standard 7/1 at -0.89) and vs sits near 0.68 V.
+     - design point (make tables) prints effective ute and kt1 for every candidate; linearity bench at every corner
    * - R2-1
      - Both phase-margin rows judged the op-amp loop only, so a follower loop at 20 degrees would ship.
      - major
@@ -102,3 +102,49 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - major
      - A swing limit is where the output leaves the gain stage's mid-range line (output against vs) by 0.1 C, and it is compared with end outputs extrapolated from that line. A clipped end then gives a negative margin (tested on a stand-in that clips).
      - span bench swing_margin_v at ss_cold
+   * - R3-1
+     - The mobility exponents were compared by their base values, but the kit adds length and width terms. The landed units had -1.22 (lvt 4/19) against -1.83 (standard 6/6), and range 0 bent 2.06 to 2.43 C against 0.8 C.
+     - blocker
+     - The design point computes effective ute and kt1 at each unit's size and pairs lvt 7/1 and 7/0.5 units with standard 7/1 units (-1.01 against -0.89). Vs comes down to about 0.68 V and the 0.5 um units hold the corner shift of Vs at 37 C within 1.3 mV.
+     - make tables (design point with effective ute and kt1 for every candidate); linearity bench on the extracted core, 0.14 / 0.40 / 0.36 C at tt / ss_cold / ff_hot
+   * - R3-2
+     - A ladder temperature coefficient can bow range 0 by up to 0.25 C, which a model with a constant range gain cannot follow.
+     - major
+     - The lever was not needed, since the bend closed without it, so the ladder keeps equal long segments. The model's gain still gets a TC term if its block runs at two temperatures show one.
+     - not built yet: the model bench (pending)
+   * - R3-3
+     - With Vs near 0.68 V both nominal lines crossed low, and range 0 read 0.22 V at 70 C, below the 0.25 V floor at ss_cold.
+     - major
+     - The crossing point moved to 39 C and the string was re-centred on Vs at 39 C, so the four end outputs sit 0.087 V or more inside the swing at ss_cold. The op-amp keeps its nfet_01v8_lvt pair, whose tail keeps 0.07 V or more at 0.63 V of input at every crossing.
+     - span bench on the extracted core (swing 0.087 V at ss_cold, spans 0.870 V or more); amp_dc at the crossings
+   * - R3-4
+     - The start-up fault edited only the schematic, which the extracted core does not see, and the off-state case set .ic on inner nets whose extracted names differ.
+     - major
+     - The fault cuts the leg in the layout script and the schematic alike and redraws the layout through its build key. The nets the benches set or probe (x, xf, vs, g, sd) are pins of the core, labelled in its top cell, and the startup bench stops when an .ic net is missing or its start state did not hold.
+     - the startup_leg_open fault on the extracted core (startup_r1 at 300 us at every corner); a run with g renamed on a copy, which stopped the bench
+   * - R3-5
+     - A channel whose loops are closed inside leaves the loop bench nowhere to break them on the extracted core.
+     - minor
+     - An open channel subcircuit has x, xf and the op-amp output as pins, thermo_channel closes them, and the loop bench instantiates the open one.
+     - loop bench on the extracted core at every corner (66.2 deg or more)
+   * - L1
+     - Range 1's start-up at ss_cold (0 C) and ff_hot (70 C) settled onto a clipped rail, so the row read 11.8 us at ff_hot with vout at 0.006 V.
+     - major
+     - Every range-1 start-up case runs with the die at 37 C at every corner.
+     - startup bench, startup_r1 on the extracted core (58.4 to 75.5 us)
+   * - L2
+     - CI printed only the specification rows of the pending list, not the project's own rows (faults, skew run).
+     - minor
+     - .ci/run prints signoff/pending whole before the sign-off run.
+     - .ci/run output
+   * - L3
+     - The follower loop had 58.1 degrees at ff_hot on the schematic, 3 degrees above the limit before the drawn core added its capacitance.
+     - major
+     - No change to the follower was needed. With the second design point (about 4.2 uA a branch instead of 3 uA) the loop has 66.2 degrees at ff_hot on the extracted channel and 69.3 to 70.4 degrees on the extracted core alone.
+     - loop bench (follower_pm_deg) and core_follower_pm of signoff/thermo_core.toml at every corner; core_loop at the crossings (61.0 degrees at fast_cold)
+   * - L4
+     - The sign-off target stopped at the first failing configuration, and the channel's configuration sorts before the core's, so a failing channel hid the core's verdict.
+     - minor
+     - make signoff runs every configuration and fails at the end if any failed.
+     - make check in .ci/run
+

@@ -60,3 +60,13 @@ def test_subset_of_corners(capsys):
     assert failures == []
     with pytest.raises(SystemExit):
         crossings.run_all(CONFIG, run=recorded(), at=["typical"])
+
+
+def test_repeated_figure_keeps_its_range():
+    line = "amp_dc slow_hot: swing_low=0.13046, below=0.55258..0.73141, knee=-1.5e-3..2e-3\n"
+    figures, reason = crossings.parse("amp_dc", "slow_hot", line)
+    assert reason == ""
+    assert figures["below"] == (pytest.approx(0.55258), pytest.approx(0.73141))
+    assert figures["knee"] == (pytest.approx(-1.5e-3), pytest.approx(2e-3))
+    assert crossings.cell(figures["below"]) == "0.55258..0.73141"
+    assert crossings.parse("amp_dc", "slow_hot", "amp_dc slow_hot: below=0.55..\n")[0] is None

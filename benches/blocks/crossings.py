@@ -6,7 +6,9 @@ import subprocess
 import sys
 import tomllib
 
-FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a figure printed more than once in a run is summarised as its lowest..highest value
+FIGURE = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?")
 
 
 def parse(bench, corner, output):
@@ -20,7 +22,7 @@ def parse(bench, corner, output):
         match = FIGURE.fullmatch(item.strip())
         if not match:
             return None, lines[0]
-        figures[match[1]] = float(match[2])
+        figures[match[1]] = float(match[2]) if match[3] is None else (float(match[2]), float(match[3]))
     return figures, ""
 
 
@@ -29,13 +31,17 @@ def simulate(config, bench, corner):
     return done.stdout + done.stderr
 
 
+def cell(value):
+    return f"{value[0]:.5g}..{value[1]:.5g}" if isinstance(value, tuple) else f"{value:.5g}"
+
+
 def table(bench, corners, runs):
     names = list(dict.fromkeys(name for corner in corners for name in runs[corner]))
     first = max([len(bench), *(len(name) + 2 for name in names)])
     widths = [max(len(corner), 10) for corner in corners]
     lines = [bench.ljust(first) + "".join("  " + corner.rjust(width) for corner, width in zip(corners, widths))]
     for name in names:
-        cells = [f"{runs[corner][name]:.5g}" if name in runs[corner] else "-" for corner in corners]
+        cells = [cell(runs[corner][name]) if name in runs[corner] else "-" for corner in corners]
         lines.append(("  " + name).ljust(first) + "".join("  " + cell.rjust(width) for cell, width in zip(cells, widths)))
     return "\n".join(lines)
 
