@@ -31,6 +31,24 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
      - 2.24 / 2.07 / 2.42
      - 1.09
      - 1.91
+   * - a
+     - 28 x 7/1 + 2 x 7/0.5 / 10 x 7/1
+     - -1.010 / -0.887
+     - -0.2569 / -0.2727
+     - 0.722
+     - +2.38 / -3.00
+     - 0.59 / 0.20 / 0.88
+     - 1.03
+     - 1.01
+   * - b
+     - 24 x 7/1 + 6 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2573 / -0.2727
+     - 0.730
+     - +0.14 / -0.89
+     - 0.68 / 0.19 / 0.97
+     - 1.07
+     - 3.14
    * - c
      - 32 x 7/1 / 10 x 7/1
      - -1.010 / -0.887
@@ -40,6 +58,15 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
      - 0.34 / 0.14 / 0.58
      - 0.99
      - -0.25
+   * - d
+     - 32 x 7/1 + 4 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2570 / -0.2727
+     - 0.681
+     - +2.53 / -3.32
+     - 0.13 / 0.40 / 0.31
+     - 0.97
+     - 1.09
    * - e
      - 30 x 7/1 + 6 x 7/0.5 / 10 x 7/1
      - -1.011 / -0.887
@@ -58,6 +85,33 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
      - 0.18 / 0.31 / 0.42
      - 1.00
      - 2.46
+   * - g
+     - 34 x 7/1 + 6 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2572 / -0.2727
+     - 0.660
+     - +2.07 / -3.07
+     - 0.45 / 0.81 / 0.18
+     - 0.94
+     - 1.61
+   * - h
+     - 32 x 7/1 + 8 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2573 / -0.2727
+     - 0.662
+     - +1.40 / -2.47
+     - 0.40 / 0.76 / 0.14
+     - 0.95
+     - 2.15
+   * - i
+     - 36 x 7/1 + 8 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2573 / -0.2727
+     - 0.643
+     - +1.50 / -2.73
+     - 0.79 / 1.29 / 0.45
+     - 0.91
+     - 2.19
    * - j
      - 26 x 7/1 + 10 x 7/0.5 / 10 x 7/1
      - -1.011 / -0.887
@@ -67,6 +121,24 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
      - 0.22 / 0.27 / 0.47
      - 1.01
      - 3.16
+   * - k
+     - 24 x 7/1 + 12 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2579 / -0.2727
+     - 0.692
+     - -0.66 / -0.40
+     - 0.26 / 0.24 / 0.52
+     - 1.03
+     - 3.38
+   * - l
+     - 28 x 7/1 + 10 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2576 / -0.2727
+     - 0.676
+     - +0.51 / -1.58
+     - 0.18 / 0.49 / 0.27
+     - 0.99
+     - 2.87
    * - m
      - 25 x 7/1 + 11 x 7/0.5 / 10 x 7/1
      - -1.011 / -0.887
@@ -76,11 +148,20 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
      - 0.24 / 0.26 / 0.49
      - 1.02
      - 3.53
+   * - n
+     - 27 x 7/1 + 9 x 7/0.5 / 10 x 7/1
+     - -1.011 / -0.887
+     - -0.2575 / -0.2727
+     - 0.687
+     - +0.57 / -1.53
+     - 0.20 / 0.29 / 0.44
+     - 1.01
+     - 2.81
    * - p (chosen)
      - 24 x 7/1 + 10 x 7/0.5 / 9 x 7/1
      - -1.011 / -0.887
      - -0.2577 / -0.2727
-     - 0.679
+     - 0.678
      - +0.12 / -1.21
      - 0.13 / 0.44 / 0.33
      - 1.03
@@ -97,7 +178,7 @@ The table below is the output of ``make tables`` (``build/tables/design_point.tx
 
 Candidate p is chosen. It keeps every corner's range-0 bend below 0.45 C with the fewest units of the candidates that close the trim with 3 C in hand (172 threshold units against 204 for q), and its corner shift at 37 C stays within 1.3 mV. M1 keeps 0.31 V above its saturation voltage at ss and 0 C. Candidate c, with no short units, leaves 4 mV of corner shift and misses the closure. Candidates m and j close with more margin but bend more at ff.
 
-Vs now sits between 0.64 V (70 C) and 0.71 V (0 C), below the 0.75 V that the first plan asked of the op-amp input. The nfet_01v8_lvt input pair is kept, because its tail of vbn units still has 0.14 V in hand at 0.63 V of input at ss and 0 C and 0.16 V at ss and 70 C (``benches/blocks/amp_dc.sp`` with the input moved to 0.63 V, ``signoff sim benches/blocks/amp.toml amp_dc --corner ss_cold``, also with ``--at temp=70``). The crossing point of the two nominal lines moved from 35 C to 39 C, so that the four trimmed end outputs keep about the same distance from the op-amp's swing limits at ss_cold (0.087 V on the schematic, span bench). The string's mid code sits at Vs at 39 C at tt (0.6746 V) with a 0.54 mV step, and the ladder is 1,078 units with the range-1 node 6 units and the range-0 node 64 units above the tap.
+Vs now sits between 0.64 V (70 C) and 0.71 V (0 C), below the 0.75 V that the first plan asked of the op-amp input. The nfet_01v8_lvt input pair is kept, because its tail of vbn units still has 0.074 V in hand at 0.63 V of input at ss and 0 C, where Vs is in fact near 0.71 V, and 0.101 V at ss and 70 C, where Vs is lowest at 0.643 V (``benches/blocks/amp_dc.sp``, whose tail check now sits at 0.63 V of input, ``signoff sim benches/blocks/amp.toml amp_dc --corner ss_cold`` and ``make crossings`` at slow_hot). The crossing point of the two nominal lines moved from 35 C to 39 C, so that the four trimmed end outputs keep about the same distance from the op-amp's swing limits at ss_cold (0.087 V on the schematic, span bench). The string's mid code sits at Vs at 39 C at tt (0.6746 V) with a 0.54 mV step, and the ladder is 1,078 units with the range-1 node 6 units and the range-0 node 64 units above the tap.
 
 .. figure:: vs_temperature.png
 

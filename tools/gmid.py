@@ -96,11 +96,20 @@ def standard_stack(series, parallel=4):
 # of short units
 CANDIDATES = [
     Candidate("o", Unit("nfet_01v8_lvt", 4, 19, 5, 4), Unit("nfet_01v8", 6, 6, 12, 4), MIRROR),
+    Candidate("a", lvt_stack(28, 2), standard_stack(10), MIRROR),
+    Candidate("b", lvt_stack(24, 6), standard_stack(10), MIRROR),
     Candidate("c", lvt_stack(32, 0), standard_stack(10), MIRROR),
+    Candidate("d", lvt_stack(32, 4), standard_stack(10), MIRROR),
     Candidate("e", lvt_stack(30, 6), standard_stack(10), MIRROR),
     Candidate("f", lvt_stack(28, 8), standard_stack(10), MIRROR),
+    Candidate("g", lvt_stack(34, 6), standard_stack(10), MIRROR),
+    Candidate("h", lvt_stack(32, 8), standard_stack(10), MIRROR),
+    Candidate("i", lvt_stack(36, 8), standard_stack(10), MIRROR),
     Candidate("j", lvt_stack(26, 10), standard_stack(10), MIRROR),
+    Candidate("k", lvt_stack(24, 12), standard_stack(10), MIRROR),
+    Candidate("l", lvt_stack(28, 10), standard_stack(10), MIRROR),
     Candidate("m", lvt_stack(25, 11), standard_stack(10), MIRROR),
+    Candidate("n", lvt_stack(27, 9), standard_stack(10), MIRROR),
     Candidate("p", lvt_stack(24, 10), standard_stack(9), MIRROR),
     Candidate("q", lvt_stack(29, 11), standard_stack(11), MIRROR),
 ]
