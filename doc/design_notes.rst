@@ -248,9 +248,9 @@ These come from the design-time block benches in ``benches/blocks`` (schematic),
      - 0.948
      - 0.847
    * - follower loop phase margin, ``core_loop``
-     - 68.1 deg
-     - 69.2 deg
-     - 69.0 deg
+     - 72.8 deg
+     - 73.9 deg
+     - 73.6 deg
    * - start-up leg residual, ``core_startup``
      - 2.1 pA (0.19 ppm)
      - 1.8 pA (0.17 ppm)
@@ -277,10 +277,10 @@ Layout of the core
 - M3 and M4 form a second array of the same pattern, with dummy rows above and below.
 - A tap strip runs between every two array rows and joins the guard ring at both ends, and every group has its own ring. Each group of PMOS devices has its own nwell.
 - The cascodes, the follower and its sinks, the bias generator and the start-up leg sit in one n-type row and one p-type row.
-- The 60 um by 60 um MIM capacitor at x lies over the mirror array, with its bottom plate on vss and its top plate through via3 to met4.
+- The 70 um by 70 um MIM capacitor at x lies over the mirror array, with its bottom plate on vss and its top plate through via3 to met4.
 - Wiring is straight: met1 verticals, met2 tracks and one met1 spine a net. The start-up leg reaches x through one jumper, which the planted start-up fault removes.
 
-Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen, extracts 2,228 fF of wiring capacitance, and gives a follower-loop margin of 69.3, 70.3 and 70.4 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 19,202 um2 (thermo_core.area_um2, the same run), about twice the 0.01 mm2 the plan expected. The mirror array, with the capacitor over it, and the M1/M2 array take most of it. The planted fault that leaves the lvt implant off M1 fails LVS.
+Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen, extracts 2,403 fF of wiring capacitance, and gives a follower-loop margin of 73.8, 74.8 and 74.7 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 19,202 um2 (thermo_core.area_um2, the same run), about twice the 0.01 mm2 the plan expected. The mirror array, with the capacitor over it, and the M1/M2 array take most of it. The planted fault that leaves the lvt implant off M1 fails LVS.
 
 .. figure:: thermo_core_layout.png
 
@@ -307,11 +307,11 @@ Each block's shortest bench was run once at the corners that cross process, supp
      - 0.42
      - 0.34
    * - follower loop phase margin, ``core_loop`` (deg)
-     - 79.7
-     - 61.0
-     - 70.9
-     - 65.3
-     - 72.5
+     - 82.5
+     - 66.6
+     - 75.2
+     - 70.5
+     - 76.6
    * - start-up settling from all nodes at zero, ``core_startup`` (us)
      - 25.8
      - 26.0
@@ -361,7 +361,7 @@ Each block's shortest bench was run once at the corners that cross process, supp
      - 70
      - 28
 
-The lowest follower margin lies at fast_cold (61.0 degrees against 66.2 at ff_hot), which the sign-off corners do not reach. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
+The lowest follower margin lies at fast_cold (66.6 degrees), and lower still with the capacitors low at the same corner (64.5 degrees at fast_cold_passives_low, which is not a crossing but was added to the file for this loop). The sign-off corners do not reach either. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
 
 Design failures
 ---------------
@@ -409,6 +409,9 @@ Pull-down strength
 
 Slow closed-loop DC sweeps
    Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
+
+Follower loop at fast and cold
+   With 7.2 pF at x (60 um by 60 um) the follower loop had 61.0 degrees at fast_cold and 58.7 degrees at ff, 1.98 V, 0 C with low capacitors (``make crossings``, schematic), against 66.2 degrees at ff_hot. The capacitor is now 70 um by 70 um (about 9.8 pF), which gives 66.6 and 64.5 degrees there and fits over the mirror array without growing the core. Range-1 start-up at ss_cold grew from 75.5 to 80.8 us (startup bench, extracted core).
 
 Core mismatch bench temperature
    The ``core_mismatch`` bench printed its figures as Vs at 37 C but took them from an operating point at the corner's temperature (27 C at tt), so it read 0.685 V where the channel benches read 0.676 V. It now takes a one-step temperature sweep at 37 C.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +140,31 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - L3
      - The follower loop had 58.1 degrees at ff_hot on the schematic, 3 degrees above the limit before the drawn core added its capacitance.
      - major
-     - No change to the follower was needed. With the second design point (about 4.2 uA a branch instead of 3 uA) the loop has 66.2 degrees at ff_hot on the extracted channel and 69.3 to 70.4 degrees on the extracted core alone.
-     - loop bench (follower_pm_deg) and core_follower_pm of signoff/thermo_core.toml at every corner; core_loop at the crossings (61.0 degrees at fast_cold)
+     - With the second design point (about 4.2 uA a branch instead of 3 uA) the loop had 66.2 degrees at ff_hot on the extracted channel, but 58.7 degrees at ff, 0 C with low capacitors on the schematic (R4-3). The capacitor at x grew from 60 um to 70 um square, which gives 71.1 degrees at ff_hot on the extracted channel, 73.8 to 74.8 degrees on the extracted core alone and 64.5 degrees at ff, 0 C with low capacitors.
+     - loop bench (follower_pm_deg) and core_follower_pm of signoff/thermo_core.toml at every corner; core_loop at the crossings and at fast_cold_passives_low (make crossings)
    * - L4
      - The sign-off target stopped at the first failing configuration, and the channel's configuration sorts before the core's, so a failing channel hid the core's verdict.
      - minor
      - make signoff runs every configuration and fails at the end if any failed.
      - make check in .ci/run
+   * - R4-1
+     - The pending list still held the range-0 nonlinearity and the drawn core after both were met, so a later loss of linearity would read as open rather than failed.
+     - medium
+     - Both rows were removed.
+     - signoff run signoff/thermo.toml, which fails a row that is met under a pending entry
+   * - R4-2
+     - The README's CI time (about 6 minutes) predates the extracted core, and the single-corner runs alone add up to about 65 CPU-minutes.
+     - minor
+     - The CI time was measured again on a clean clone and recorded in the README.
+     - .ci/run on a clean clone
+   * - R4-3
+     - The follower loop's least margin lies at ff, 0 C with low capacitors, which neither the sign-off corners nor the crossings reached: 60.8 degrees on the extracted channel and 58.7 degrees on the schematic core.
+     - medium
+     - The capacitor at x grew to 70 um square (about 9.8 pF), for 64.5 degrees there, and that corner joined the crossings file.
+     - core_loop at fast_cold_passives_low (make crossings)
+   * - R4-4
+     - The M5 cascode leaves saturation at ss_cold (0.13 V across it) and at ff, 1.62 V and 0 C (0.08 V).
+     - minor
+     - None. Vs moves by 27 to 61 uV between 1.62 and 1.98 V at those corners, so the cascode's loss of gain costs no row.
+     - supply bench at every corner (supply_shift 0.04 C or less)
 

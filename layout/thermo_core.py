@@ -45,7 +45,7 @@ PMOS_ROW = [
 ]
 
 # follower loop capacitor, top plate on x
-CAPACITOR = dict(w=60, l=60)
+CAPACITOR = dict(w=70, l=70)
 
 # spines left to right; st only holds the start-up jumper, and x is last so that its met3 landing stays clear of
 # the capacitor's bottom plate

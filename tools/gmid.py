@@ -403,9 +403,9 @@ def cell_netlist(c):
               "above the loop crossing"]
     lines += [f"XMS{k} g vbn vss vss {KIT}nfet_01v8 w=2 l=4 {junctions(2)}"
               for k in range(c.follower_sinks)]
-    lines += ["", "* about 7 pF at x sets the follower loop crossing near 230 kHz, below the "
-              "pole of the 37 pF mirror gate",
-              f"XC1 x vss {KIT}cap_mim_m3_1 w={c.extra.get('cap_w', 60)} l={c.extra.get('cap_l', 60)}",
+    lines += ["", "* about 10 pF at x holds the follower loop crossing below the mirror gate pole, "
+              "with 64 degrees left at ff, 0 C and low capacitors",
+              f"XC1 x vss {KIT}cap_mim_m3_1 w={c.extra.get('cap_w', 70)} l={c.extra.get('cap_l', 70)}",
               ".ends", ""]
     return "\n".join(lines)
 
