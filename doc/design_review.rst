@@ -126,12 +126,12 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - A channel whose loops are closed inside leaves the loop bench nowhere to break them on the extracted core.
      - minor
      - An open channel subcircuit has x, xf and the op-amp output as pins, thermo_channel closes them, and the loop bench instantiates the open one.
-     - loop bench on the extracted core at every corner (66.2 deg or more)
+     - loop bench on the extracted core at every corner (70.6 deg or more)
    * - L1
      - Range 1's start-up at ss_cold (0 C) and ff_hot (70 C) settled onto a clipped rail, so the row read 11.8 us at ff_hot with vout at 0.006 V.
      - major
      - Every range-1 start-up case runs with the die at 37 C at every corner.
-     - startup bench, startup_r1 on the extracted core (58.4 to 75.5 us)
+     - startup bench, startup_r1 on the extracted core (62.0 to 80.8 us)
    * - L2
      - CI printed only the specification rows of the pending list, not the project's own rows (faults, skew run).
      - minor

@@ -11,7 +11,7 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thermo.toml` with the core extracted from its layout (Magic, capacitance only) and the other blocks as schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+Every figure below comes from `signoff run signoff/thermo.toml`, run by `.ci/run` on a clean clone of the commit that added the 70 um follower capacitor, with the core extracted from its layout (Magic, capacitance only) and the other blocks as schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -19,23 +19,24 @@ Every figure below comes from `signoff run signoff/thermo.toml` with the core ex
 | range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.140 C | 0.404 C | 0.363 C |
 | largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.549 C | 0.543 C | 0.559 C |
 | error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.245 C | 0.318 C | 0.334 C |
-| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.7 +- 5.6 | 16.1 +- 5.9 | 13.4 +- 5.4 |
-| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.03 C | 1.07 C | 1.00 C |
+| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.2 +- 6.4 | 15.6 +- 6.7 | 12.9 +- 6.1 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.16 C | 1.20 C | 1.13 C |
 | output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.033 C | 0.037 C | 0.030 C |
 | output span, range 0 (span) | at least 0.8 V | 0.912 V | 0.946 V | 0.888 V |
 | output span, range 1 (span) | at least 0.8 V | 0.889 V | 0.915 V | 0.870 V |
 | end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.106 V | 0.087 V | 0.127 V |
-| phase margin, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 71.6 deg | 72.4 deg | 66.2 deg |
-| op-amp loop alone, range 0 and range 1 (loop) | | 71.6 and 85.1 deg | 72.4 and 85.3 deg | 70.5 and 84.7 deg |
-| follower loop alone (loop) | | 71.7 deg | 77.1 deg | 66.2 deg |
-| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 27.5 us | 29.9 us | 30.5 us |
-| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 66.5 us | 75.5 us | 58.4 us |
+| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 71.6 deg | 72.5 deg | 70.6 deg |
+| phase margin in range 1, the same (loop) | 55 deg | 75.7 deg | 80.1 deg | 71.1 deg |
+| op-amp loop alone, range 0 and range 1 (loop) | | 71.6 and 85.1 deg | 72.5 and 85.3 deg | 70.6 and 84.7 deg |
+| follower loop alone (loop) | | 75.7 deg | 80.1 deg | 71.1 deg |
+| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 31.6 us | 31.1 us | 32.2 us |
+| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 71.1 us | 80.8 us | 62.0 us |
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.977 V |
 | power from the supply and both references (power) | 80 uW at tt | 53.2 uW | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 51.9, 43.6, 34.1 and 66.5 us). The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit.
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 45.1, 54.6, 54.0 and 71.1 us). The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit.
 
-The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches, and the follower loop of the core alone, with the op-amp input as its load, has 69.3, 70.3 and 70.4 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 19,202 um2 (thermo_core.area_um2, the same run). doc/thermo_core_layout.png shows it.
+The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches, and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 19,202 um2 (thermo_core.area_um2, the same run). doc/thermo_core_layout.png shows it.
 
 | planted fault | what it does | caught by |
 |---|---|---|
@@ -56,7 +57,7 @@ Rows still open, and parts not built yet, are listed in `signoff/pending` with t
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
 | vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
 
-The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 8.0 and 22.0 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 8 codes at the low end, so vref must hold within about 7 mV (0.6 %) of 1.2 V.
+The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 6.8 and 22.2 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 6.8 codes at the low end, so vref must hold within about 6 mV (0.5 %) of 1.2 V.
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope.
 
@@ -67,7 +68,7 @@ The project needs ngspice, Yosys, Magic, netgen and KLayout, the SKY130 kit unde
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist and the core layout, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. CI_TIME_SENTENCE
+`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 542 s` (about 9 minutes). Most of it is the channel's sign-off run (442 s for its rows and 89 s for the planted fault).
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
