@@ -411,7 +411,7 @@ Slow closed-loop DC sweeps
    Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
 
 Follower loop at fast and cold
-   With 7.2 pF at x (60 um by 60 um) the follower loop had 61.0 degrees at fast_cold and 58.7 degrees at ff, 1.98 V, 0 C with low capacitors (``make crossings``, schematic), against 66.2 degrees at ff_hot. The capacitor is now 70 um by 70 um (about 9.8 pF), which gives 66.6 and 64.5 degrees there and fits over the mirror array without growing the core. Range-1 start-up at ss_cold grew from 75.5 to 80.8 us (startup bench, extracted core). The larger capacitor also changed the extracted netlist, which draws a new mismatch sample set, and the 30-seed untrimmed sigma moved from 1.00 to 1.07 C to 1.13 to 1.20 C, within the scatter that 30 seeds allow (about 13 %) and below the 1.5 C limit (``.ci/run``, extracted core).
+   With 7.2 pF at x (60 um by 60 um) the follower loop had 61.0 degrees at fast_cold and 58.7 degrees at ff, 1.98 V, 0 C with low capacitors (``make crossings``, schematic), against 66.2 degrees at ff_hot. The capacitor is now 70 um by 70 um (about 9.8 pF), which gives 66.6 and 64.5 degrees there and fits over the mirror array without growing the core. Range-1 start-up at ss_cold grew from 75.5 to 80.8 us (startup bench, extracted core). The extracted netlist changed with the capacitor, and the 30-seed untrimmed sigma moved from 1.00 to 1.07 C to 1.13 to 1.20 C (``.ci/run``, extracted core). The capacitor carries no DC current and no transistor changed size, so the move is read as a new draw of the sample set. It lies within the scatter that 30 seeds allow (about 13 %) and below the 1.5 C limit.
 
 Core mismatch bench temperature
    The ``core_mismatch`` bench printed its figures as Vs at 37 C but took them from an operating point at the corner's temperature (27 C at tt), so it read 0.685 V where the channel benches read 0.676 V. It now takes a one-step temperature sweep at 37 C.
