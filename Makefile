@@ -35,7 +35,7 @@ tables:
 	$(PYTHON) tools/plot_vs.py --tables build/tables --output doc/vs_temperature.png
 
 # constants of the nominal lines in benches/transfer.inc
-transfer: decoder layout
+transfer: decoder
 	signoff sim benches/blocks/channel.toml transfer_fit --corner tt
 
 # the main job: the whole channel at typical
