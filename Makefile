@@ -8,10 +8,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
+MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder layout layout_png tables transfer typical crossings test signoff check clean
+.PHONY: all decoder model layout layout_png datasheet_plots tables transfer typical crossings test signoff check clean
 
-all: decoder
+all: decoder model
 
 decoder: $(DECODER)
 
@@ -21,12 +22,23 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
 
+model: $(MODEL)
+
+$(MODEL): model/thermo_channel.va
+	mkdir -p build/model
+	openvaf model/thermo_channel.va -o $@ >/dev/null
+
 # the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
 layout:
 	$(PYTHON) layout/thermo_core.py $(CORE_GDS)
 
 layout_png: layout
 	klayout -zz -r layout/draw_png.py -rd gds=$(CORE_GDS) -rd png=doc/thermo_core_layout.png
+
+# the datasheet's curves from the run folders of a sign-off run; RUNS names another run
+RUNS ?= build/signoff/thermo/spec
+datasheet_plots:
+	$(PYTHON) tools/plot_datasheet.py --runs $(RUNS) --output doc
 
 # device tables and the design point
 tables:
@@ -51,10 +63,10 @@ test:
 	cd tests && $(PYTHON) -m pytest -q
 
 # every configuration runs even when one fails, so a failing channel never hides the core's verdict
-signoff: decoder layout
+signoff: decoder model layout
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
-check: decoder layout test signoff
+check: decoder model layout test signoff
 
 clean:
 	rm -rf build

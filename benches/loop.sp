@@ -16,10 +16,7 @@ ifollower 0 xf dc 0 ac 0
 vamplifier vout amp_out dc 0 ac 0
 iamplifier 0 vout dc 0 ac 0
 
-* adc input
-xrsample vout vsample 0 sky130_fd_pr__res_high_po w=1.41 l=3.4
-xcsample1 vsample 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcsample2 vsample 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+.include benches/sample_load.inc
 
 .control
 set num_threads=1

@@ -30,6 +30,8 @@ bcorner corner_temp 0 v = temper
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * scalars kept across analyses live in the const plot
 setplot const
@@ -118,6 +120,14 @@ while index < 6
     tran 0.2u $&stop 0 0.5u
   else
     tran 0.2u $&stop 0 0.5u uic
+  end
+
+  * records for the datasheet's start-up plot
+  if index = 0
+    wrdata startup_r0.txt v(vsample)
+  end
+  if index = 1
+    wrdata startup_r1.txt v(vsample)
   end
 
   * start state

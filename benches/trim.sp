@@ -7,6 +7,8 @@ trim: range 1 trim codes at 37 c, best code, and the trimmed error over 25 to 45
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * scalars kept across analyses live in the const plot
 setplot const
@@ -64,5 +66,10 @@ echo "best_code = $&best"
 echo "error_c = $&error_c"
 echo "error_25_c = $&error_cold_c"
 echo "error_45_c = $&error_hot_c"
+
+* records for the datasheet's plots
+wrdata trim_error.txt error
+setplot const
+print vcode > trim_codes.txt
 .endc
 .end
