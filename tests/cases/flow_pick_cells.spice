@@ -1,0 +1,2 @@
+* The cells of bench flow
+.include "flow_pick.spice"
