@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder layout layout_png tables transfer typical crossings test signoff check clean
+.PHONY: all decoder layout layout_png tables transfer typical crossings flow test signoff check clean
 
 all: decoder
 
@@ -46,6 +46,10 @@ typical: decoder layout
 # CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
 crossings: decoder
 	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml $(CROSSINGS)
+
+# the trim decoder through the stock OpenROAD flow, in build/flow
+flow: decoder
+	$(PYTHON) -B flow/run_flow.py
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
