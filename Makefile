@@ -10,7 +10,7 @@ DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder model layout layout_png datasheet_plots tables transfer typical crossings test signoff check clean
+.PHONY: all decoder model layout layout_png datasheet_plots tables transfer typical crossings flow test signoff check clean
 
 all: decoder model
 
@@ -58,6 +58,10 @@ typical: decoder layout
 # CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
 crossings: decoder
 	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml $(CROSSINGS)
+
+# the trim decoder through the stock OpenROAD flow, in build/flow
+flow: decoder
+	$(PYTHON) -B flow/run_flow.py
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
