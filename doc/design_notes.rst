@@ -363,6 +363,89 @@ Each block's shortest bench was run once at the corners that cross process, supp
 
 The lowest follower margin lies at fast_cold (66.6 degrees), and lower still with the capacitors low at the same corner (64.5 degrees at fast_cold_passives_low, which is not a crossing but was added to the file for this loop). The sign-off corners do not reach either. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
 
+Channel model
+-------------
+
+``model/thermo_channel.va`` is the channel as its equations read, compiled to OSDI by ``make model`` (OpenVAF) and loaded by ngspice with ``pre_osdi``. It has the channel's pins except iref.
+
+    Vout = G_r(T) (Vs(T) + e_r(T)) - (G_r(T) - 1) Vtap
+
+    Vs(T) = a0 + a1 (T - 37) + a2 (T - 37)^2
+    Vtap = V(vref) (c0 + c1 code)
+    G_r(T) = g_r (1 + k_r (T - 37)),  e_r(T) = e_r + d_r (T - 37)
+
+G_r is (R_L + R_s) / (R_below + R_s) of range r. It is taken with the string attached, so the tap's source resistance R_s is in it, and Vtap is the unloaded tap. The reference pin draws vref / rstring, as the string does. The trim and range pins are read against half the supply.
+
+The model bench (``benches/model/model_bench.py``, the command bench ``model`` of ``signoff/thermo.toml``) fits every parameter from block runs at the corner it runs at, through the header and netlist that the sign-off command supplies, so the core is its extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - what it gives
+   * - core alone, 0 to 70 C in 5 C steps
+     - a0, a1, a2 by a least-squares quadratic about 37 C
+   * - string alone from vref, 0 to 70 C
+     - c0 and c1 from the 32 unloaded taps at 37 C, rstring from its current
+   * - string, tap switches, decoder, op-amp and ladder, op-amp input driven through 1 kOhm, three input levels about the tap, range 0 at 0 and 70 C and range 1 at 25 and 45 C
+     - g_r and e_r at 37 C, and their drift k_r and d_r, from the slope and intercept at each temperature
+
+It then sweeps the transistor channel and the model, with the sampling load, over 0 to 70 C in range 0 (5 C steps) and 25 to 45 C in range 1 (2.5 C steps), at the code that the model gives for a reading of 37 C in range 1 and at 8 codes either side. A point counts where the transistors' output lies inside the gain stage's window, 0.25 V up to 0.27 V below the supply. Every point of the trim code must lie inside it, or the bench fails. model.error_c is the largest difference in degrees of the nominal slope of its range.
+
+These are ``signoff sim signoff/thermo.toml model --corner C`` runs on the extracted core, before the wire loads were added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model error (limit 0.3 C), range 0 and range 1
+     - 0.135 and 0.093 C
+     - 0.144 and 0.078 C
+     - 0.134 and 0.062 C
+   * - points compared
+     - 70
+     - 68
+     - 70
+   * - trim code that the model gives
+     - 15
+     - 16
+     - 13
+   * - a0 (Vs at 37 C), a1, a2
+     - 0.67651 V, -0.970 mV/C, -0.006 uV/C2
+     - 0.67678 V, -1.008 mV/C, -0.300 uV/C2
+     - 0.67524 V, -0.941 mV/C, 0.215 uV/C2
+   * - largest residual of the quadratic in Vs
+     - 104 uV
+     - 116 uV
+     - 96 uV
+   * - c0, c1
+     - 0.55520, 449.4 ppm
+     - 0.55524, 447.4 ppm
+     - 0.55512, 454.0 ppm
+   * - g0, g1
+     - 13.397, 46.070
+     - 13.372, 45.754
+     - 13.424, 46.411
+   * - k0, k1
+     - -14, -51 ppm/C
+     - -14, -50 ppm/C
+     - -15, -53 ppm/C
+   * - e0, e1
+     - -0.016, -0.020 mV
+     - -0.025, -0.030 mV
+     - -0.009, -0.013 mV
+   * - rstring
+     - 120.4 kOhm
+     - 136.6 kOhm
+     - 103.1 kOhm
+
+The error is mostly the cubic part of Vs that a quadratic cannot follow, about 0.1 mV or 0.1 C, and it peaks at the ends of range 0. The taps move by 64 ppm of vref over 0 to 70 C, which the model leaves out (about 0.07 C in range 0 and less in range 1). The ladder's gain drifts by -14 ppm/C (range 0) and -51 ppm/C (range 1), below the 0.25 C of bow that R3-2 allowed, and the model carries it. The op-amp's offset is below 0.03 mV at every corner because the schematic has no mismatch in this run.
+
+The planted fault ``ladder_node_moved`` puts the range-1 feedback switch on the ladder's third unit instead of its sixth. With it, the model bench at tt fits g1 = 52.72 against 46.07 and still agrees within 0.134 C, since both sides carry the fault, and the trim bench at tt misses trimmed_error (1.745 C, limit 1.2 C) and trim_step (0.630 C, limit 0.6 C). Both runs were made with ``signoff sim`` on a patched copy of the project. The fault's entry names trimmed_error.
+
 Design failures
 ---------------
 
@@ -446,3 +529,5 @@ Layout, rows of unequal unit widths
 Crossings table parser
    The first ``make crossings`` run refused the op-amp benches, because a figure printed more than once in a run is summarised as its lowest and highest values (``below=0.55..0.73``), which the table script took for a garbled line. Ranges are now kept and printed as such.
 
+Model bench, lost tap level
+   The gain deck read the loaded tap after an operating point and used it to place the input steps, but the next analysis made a new plot and the level was gone. It is kept in the const plot now, as the other benches keep their scalars.

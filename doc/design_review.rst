@@ -50,8 +50,8 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - DR8
      - The gain formula left the tap resistance out of the numerator, and a model fitted with a stiff tap would be far off.
      - major for the model
-     - Formula corrected; the model's gain is to be fitted with the string attached.
-     - not built yet: the model bench (pending)
+     - Formula corrected; the model's gain is fitted with the string attached and the taps from the unloaded string.
+     - model bench at every corner (model_agreement): the gain of each range comes from the gain stage with the string attached, and the model agrees with the transistors within 0.15 C at the trim code and 8 codes either side
    * - DR9
      - With iref absent the output rested near the tap, a plausible body temperature.
      - minor
@@ -110,8 +110,8 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - R3-2
      - A ladder temperature coefficient can bow range 0 by up to 0.25 C, which a model with a constant range gain cannot follow.
      - major
-     - The lever was not needed, since the bend closed without it, so the ladder keeps equal long segments. The model's gain still gets a TC term if its block runs at two temperatures show one.
-     - not built yet: the model bench (pending)
+     - The lever was not needed, since the bend closed without it, so the ladder keeps equal long segments. The model's gain carries a linear TC fitted from the gain stage at two temperatures (about -14 ppm/C in range 0 and -51 ppm/C in range 1).
+     - model bench at every corner (model_agreement), range 0 fitted at 0 and 70 C and compared over 0 to 70 C
    * - R3-3
      - With Vs near 0.68 V both nominal lines crossed low, and range 0 read 0.22 V at 70 C, below the 0.25 V floor at ss_cold.
      - major
