@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder layout layout_png tables transfer typical crossings test signoff check clean
+.PHONY: all decoder logic layout layout_png tables transfer typical crossings test signoff check clean
 
 all: decoder
 
@@ -20,6 +20,10 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# decoder testbench and reset test in Icarus, on the RTL and the gate netlist (logs in build/logic)
+logic: decoder
+	$(PYTHON) benches/logic/run_logic.py
 
 # the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
 layout:
