@@ -10,7 +10,7 @@ DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder model layout layout_png datasheet_plots tables transfer typical crossings flow test signoff check clean
+.PHONY: all decoder model logic layout layout_png datasheet_plots tables transfer typical crossings flow test signoff check clean
 
 all: decoder model
 
@@ -27,6 +27,10 @@ model: $(MODEL)
 $(MODEL): model/thermo_channel.va
 	mkdir -p build/model
 	openvaf model/thermo_channel.va -o $@ >/dev/null
+
+# decoder testbench and reset test in Icarus, on the RTL and the gate netlist (logs in build/logic)
+logic: decoder
+	$(PYTHON) benches/logic/run_logic.py
 
 # the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
 layout:
