@@ -7,6 +7,7 @@ the range-0 node BELOW_RANGE0 units up, and out TOTAL units up.
 import argparse
 import sys
 
+import wire_loads
 from netlist_text import junction, write_netlist
 
 UNIT_W = 1
@@ -46,6 +47,10 @@ def netlist(below_range1, below_range0, total):
     for index in range(total):
         lines.append(f"Xunit{index + 1} {node(index, total)} {node(index + 1, total)} vss "
                      f"sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}")
+    taps = [(node(below_range1, total), "range_tap", 1, "range1_tap"),
+            (node(below_range0, total), "range_tap", 1, "range0_tap")]
+    straps = [(node(index, total), "ladder_strap") for index in range(1, total)]
+    lines += [""] + wire_loads.block(taps + straps)
     lines += ["", ".ends gain_ladder", ""]
     return "\n".join(lines)
 

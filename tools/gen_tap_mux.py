@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+import wire_loads
 from netlist_text import junction, write_netlist
 
 TAPS = 32
@@ -28,6 +29,9 @@ def netlist(units):
         for unit in range(1, units + 1):
             lines.append(f"Xswitch{tap}_{unit} t{tap} sel{tap} vtap vss sky130_fd_pr__nfet_01v8_lvt "
                          f"w={UNIT_W} l={UNIT_L} {junction(UNIT_W)}")
+    straps = ([(f"t{tap}", "switch_strap") for tap in range(TAPS)]
+              + [(f"sel{tap}", "switch_strap") for tap in range(TAPS)])
+    lines += [""] + wire_loads.block([("vtap", "switch_drain_bus")] + straps)
     lines += ["", ".ends tap_mux", ""]
     return "\n".join(lines)
 

@@ -8,6 +8,7 @@ plus one shorter resistor each that puts the centre on target.
 import argparse
 import sys
 
+import wire_loads
 from netlist_text import write_netlist
 
 SHEET = 325.0
@@ -107,6 +108,10 @@ def netlist(vref, current, centre, step):
     for index in range(1, top[0] + 1):
         lines.append(f"Xtop{index} {nodes[index]} {nodes[index + 1]} vss "
                      f"sky130_fd_pr__res_high_po {unit}")
+    straps = ([(f"bottom{index}", "string_strap") for index in range(1, bottom[0] + 1)]
+              + [(f"top{index}", "string_strap") for index in range(1, top[0] + 1)]
+              + [(f"t{index}", "step_strap") for index in range(STEPS + 1)])
+    lines += [""] + wire_loads.block(straps)
     lines += ["", ".ends trim_string", ""]
     return "\n".join(lines)
 
