@@ -16,7 +16,7 @@ all: decoder model
 
 decoder: $(DECODER)
 
-$(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tools/netlist_text.py
+$(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tools/netlist_text.py tools/wire_loads.py
 	mkdir -p build/trim_decoder
 	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \

@@ -86,3 +86,18 @@ def test_ports_sharing_a_net_fail(tmp_path):
         module["ports"]["z"] = {"direction": "output", "bits": [2]}
     with pytest.raises(decoder_spice.NetlistError, match="share"):
         decoder_spice.convert(write_variant(tmp_path, join), LIBRARY, "pair")
+
+
+def test_net_loads_follow_pins():
+    text = decoder_spice.convert(NETLIST, LIBRARY, "pair")
+    # n5 joins the nand2 output to the inverter input: twice the length of a one-pin net
+    assert "cwire_n5 n5 vss 4.59f" in text
+    assert "cwire_a0 a0 vss 2.29f" in text
+    assert text.index("* estimated wire loads") < text.index(".ends pair")
+
+
+def test_bad_load_length_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(decoder_spice.wire_loads.GROUPS, "decoder_net", ("met1", "bus", -10))
+    output = tmp_path / "out.spice"
+    assert decoder_spice.main([NETLIST, LIBRARY, str(output), "--top", "pair"]) != 0
+    assert not output.exists()
