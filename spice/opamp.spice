@@ -88,4 +88,15 @@ Xweak8 sense vss weak_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 
 Xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpull first sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* estimated wire loads
+cwire_inp inp vss 3.39f
+cwire_inn inn vss 3.39f
+cwire_tail tail vss 3.39f
+cwire_miller miller vss 3.39f
+cwire_diode diode vss 6.78f
+cwire_first first vss 6.78f
+cwire_out out vss 6.78f
+cwire_vbn vbn vss 6.78f
+cwire_sense sense vss 1.69f
+
 .ends opamp

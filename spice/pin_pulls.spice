@@ -30,4 +30,7 @@ Xdown_trim2 trim2 pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=16 ad=0
 Xdown_trim3 trim3 pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xdown_range range pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=16 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
+* estimated wire loads
+cwire_pulldown_gate pulldown_gate vss 2.54f
+
 .ends pin_pulls
