@@ -286,6 +286,215 @@ Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd) is labelled on metal in the t
 
    The drawn core (``make layout_png``, drawn with KLayout from the GDS of ``make layout``).
 
+Estimated wire loads
+--------------------
+
+Every block that is simulated as a schematic carries a capacitor to vss on each routed net (``cwire_NET``), grouped at the end of its subcircuit under ``* estimated wire loads``. The drawn core carries its extracted wiring instead. ``tools/wire_loads.py`` holds the figures and net groups below. The netlist generators and ``tools/decoder_spice.py`` take their loads from it, and the hand-written op-amp, pin pulls and ``thermo_channel_open`` carry the group that ``python3 tools/wire_loads.py BLOCK`` prints, which ``tests/test_wire_loads.py`` compares with the table.
+
+Each load is a length of minimum-width (0.14 um) metal. A lone line carries its area and both fringes to substrate. A line in a bus (tap lines, select lines, decoder routing) has a neighbour at minimum spacing on each side, which takes its sidewall coupling and shields its fringe, and that coupling is counted as capacitance to ground. The figures come from the nominal parasitic capacitance values in the extract section of "SkyWater SKY130: Open Source rules and DRC", the kit's Magic technology file (met1 area 25.78 aF/um2 and fringe 40.57 aF/um, met2 17.5 aF/um2 and 37.76 aF/um, sidewall 44 and 50 aF/um divided by the spacing plus 0.25 and 0.3 um). Magic's own extraction of 100 um lines agrees within 2 % (``tests/test_wire_loads.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - routing
+     - met1 (fF/um)
+     - met2 (fF/um)
+   * - lone
+     - 0.0847
+     - 0.0780
+   * - bus
+     - 0.229
+     - 0.230
+
+Lengths come from a floorplan in which each block's outline follows from its device area. The op-amp is placed beside the core, the ladder beside the op-amp with its range switches facing it, and the string and the switch column beyond the ladder's bottom end. The decoder sits at one end of the switch column, and the pins lie on the channel's edge. Nodes inside a series transistor stack share one diffusion strip and carry no metal, so they get no load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - devices
+     - outline (um)
+   * - core
+     - drawn, 19,202 um2
+     - 114 by 168
+   * - op-amp
+     - 2,378 um2 of gates and resistor, with 2,048 um2 of MIM above them
+     - 80 by 80
+   * - trim string
+     - 4,649 um2 of res_high_po in 185 units
+     - 60 by 130
+   * - tap switches
+     - 128 units of 10/0.15, 4 a switch
+     - 160 by 15 (one column at 5 um pitch)
+   * - gain ladder
+     - 4,312 um2 of res_high_po in 1,078 units of 1/4
+     - 125 by 125
+   * - trim decoder
+     - 46 cells
+     - 40 by 38 of cell rows (the flow's floorplan)
+   * - pin pulls
+     - 264 um2 in 22 devices
+     - 30 by 30
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - net group
+     - nets
+     - routing
+     - length (um)
+     - load (fF)
+   * - channel
+     - tap line
+     - t0 to t31, string to switch
+     - met2 bus
+     - 100
+     - 23.0
+   * - channel
+     - select line
+     - sel0 to sel31, decoder to switch
+     - met2 bus
+     - 120
+     - 27.6
+   * - channel
+     - range select
+     - rsel, rselb, decoder to range switches
+     - met2
+     - 200
+     - 15.6
+   * - channel
+     - core output
+     - vs, core to input pair
+     - met2
+     - 60
+     - 4.68
+   * - channel
+     - bias line
+     - vbn, core to op-amp
+     - met2
+     - 100
+     - 7.80
+   * - channel
+     - feedback
+     - fb, range switches to op-amp
+     - met2
+     - 80
+     - 6.24
+   * - channel
+     - tap output
+     - vtap, switch column to ladder
+     - met2
+     - 100
+     - 7.80
+   * - channel
+     - amplifier output
+     - amp_out, op-amp to ladder top
+     - met2
+     - 80
+     - 6.24
+   * - channel
+     - pin net
+     - vout, vref, iref, trim0 to trim4, range
+     - met2
+     - 100
+     - 7.80
+   * - op-amp
+     - across the block
+     - diode, first, out, vbn
+     - met1
+     - 80
+     - 6.78
+   * - op-amp
+     - within an array
+     - inp, inn, tail, miller
+     - met1
+     - 40
+     - 3.39
+   * - op-amp
+     - local
+     - sense
+     - met1
+     - 20
+     - 1.69
+   * - pin pulls
+     - pull gate
+     - pulldown_gate
+     - met1
+     - 30
+     - 2.54
+   * - tap switches
+     - drain bus
+     - vtap
+     - met1
+     - 170
+     - 14.4
+   * - tap switches
+     - switch strap
+     - t and sel of each switch
+     - met1
+     - 10
+     - 0.847
+   * - trim string
+     - unit strap
+     - bottom and top section nodes
+     - met1
+     - 5
+     - 0.424
+   * - trim string
+     - step strap
+     - t0 to t31, across four parallel units
+     - met1
+     - 20
+     - 1.69
+   * - gain ladder
+     - unit strap
+     - ladder_1 to ladder_1077
+     - met1
+     - 3
+     - 0.254
+   * - gain ladder
+     - range tap
+     - ladder_6 and ladder_64 to their switches
+     - met1
+     - 20
+     - 1.69
+   * - trim decoder
+     - decoder net
+     - every net, 10 um a pin
+     - met1 bus
+     - 10 a pin
+     - 2.29 a pin
+
+The loads add about 2.6 pF in all, 1.6 pF of it on the channel's tap and select buses. Wire resistance is left out. 100 um of minimum-width met2 is 89 Ohm (125 mOhm per square in the same section), small against the 30 kOhm tap source resistance.
+
+The table below compares each bench with and without the loads, on the extracted core with the other blocks as schematics (``signoff sim signoff/thermo.toml BENCH --corner C``, the same commands on the netlists before the loads). Range 0 loses 2.1 degrees of phase margin, 1.9 of them to the ladder's unit straps (the same loop run with only the ladder's loads added), which put 274 fF along the 1.8 MOhm ladder on top of the resistor bodies' own capacitance. The start-up times move by less than 2 %, and the reading error is unchanged to the fourth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, bench and corner
+     - without loads
+     - with loads
+   * - phase margin, range 0, ``loop`` at ss_cold (deg)
+     - 72.5
+     - 70.4
+   * - phase margin, range 1 (the follower loop), ``loop`` at ss_cold (deg)
+     - 80.1
+     - 80.2
+   * - op-amp loop margin, range 1, ``loop`` at ss_cold (deg)
+     - 85.3
+     - 84.6
+   * - start-up, range 0, ``startup`` at ss_cold (us)
+     - 31.1
+     - 30.5
+   * - start-up, range 1, ``startup`` at ss_cold (us)
+     - 80.8
+     - 80.2
+   * - reading error, ``function`` at tt (C)
+     - 0.245
+     - 0.245
+
 Crossings
 ---------
 
