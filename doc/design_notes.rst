@@ -601,7 +601,7 @@ The model bench (``benches/model/model_bench.py``, the command bench ``model`` o
 
 It then sweeps the transistor channel and the model, with the sampling load, over 0 to 70 C in range 0 (5 C steps) and 25 to 45 C in range 1 (2.5 C steps), at the code that the model gives for a reading of 37 C in range 1 and at 8 codes either side. A point counts where the transistors' output lies inside the gain stage's window, 0.25 V up to 0.27 V below the supply. Every point of the trim code must lie inside it, or the bench fails. model.error_c is the largest difference in degrees of the nominal slope of its range.
 
-These are ``signoff sim signoff/thermo.toml model --corner C`` runs on the extracted core, before the wire loads were added:
+These are ``signoff sim signoff/thermo.toml model --corner C`` runs on the extracted core, made before the schematic blocks gained their estimated wire loads:
 
 .. list-table::
    :header-rows: 1
