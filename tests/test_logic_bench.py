@@ -97,6 +97,12 @@ def test_known_gate_module():
     assert text == case("logic_gates_pair.v")
 
 
+def test_capacitor_between_signals_fails(tmp_path):
+    path = edited(tmp_path, os.path.join(CASES, "decoder_pair.spice"), ".ends pair", "ccouple a0 y 1f\n.ends pair", "pair.spice")
+    with pytest.raises(run_logic.LogicBenchError, match="not a cell instance"):
+        run_logic.gate_module(run_logic.subcircuits(run_logic.spice_lines(path)), "pair", PAIR_PORTS)
+
+
 def test_device_in_gate_netlist_fails(tmp_path):
     path = edited(tmp_path, os.path.join(CASES, "decoder_pair.spice"), ".ends pair", "R1 a0 y 1k\n.ends pair", "pair.spice")
     with pytest.raises(run_logic.LogicBenchError, match="not a cell instance"):

@@ -129,6 +129,10 @@ def gate_module(cells, top="trim_decoder", ports=PORTS):
     for line in body:
         words = line.split()
         name, nodes, kind = words[0], words[1:-1], words[-1]
+
+        # estimated wire loads carry no logic
+        if name.lower().startswith("c") and len(words) == 4 and words[2] == "vss":
+            continue
         if not name.lower().startswith("x") or any("=" in word for word in words):
             raise LogicBenchError(f"subckt {top} holds {line!r}, which is not a cell instance")
         if kind not in cells:
