@@ -2,61 +2,13 @@
 import os
 import re
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+from spice_reader import NetlistError, spice_lines, subcircuits  # noqa: E402,F401
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PORT = re.compile(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)\s*;", re.MULTILINE)
-INCLUDE = re.compile(r'^\.inc(?:lude)?\s+"?([^"\s]+)"?', re.IGNORECASE)
-
-
-class NetlistError(Exception):
-    pass
-
-
-def spice_lines(path, seen=()):
-    """The netlist's lines with continuations joined and includes read in place."""
-    if path in seen:
-        raise NetlistError(f"{path} includes itself")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read the netlist {path}: {error.strerror}")
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
-        include = INCLUDE.match(line)
-        if include:
-            included = os.path.join(os.path.dirname(path), include.group(1))
-            lines += spice_lines(included, (*seen, path))
-            continue
-        lines.append(line)
-    return lines
-
-
-def subcircuits(lines):
-    found = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise NetlistError(f"subckt {words[1]} starts inside {current}")
-            current = words[1]
-            pins = [word for word in words[2:] if "=" not in word]
-            found[current] = (pins, [])
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
-            found[current][1].append([word for word in words if "=" not in word])
-    if current:
-        raise NetlistError(f"subckt {current} has no .ends")
-    return found
 
 
 def escaped(name):
@@ -83,7 +35,11 @@ def channel_verilog(spice_path, verilog, top):
     cells = subcircuits(spice_lines(spice_path))
     if top not in cells:
         raise NetlistError(f"{spice_path} has no subckt {top}")
-    pins, instances = cells[top]
+    pins, body_lines = cells[top]
+
+    # cell instances only; wire loads and other devices carry no logic for the proof
+    instances = [[word for word in line.split() if "=" not in word]
+                 for line in body_lines if line.split()[0].lower().startswith("x")]
     ports = routed_ports(verilog, top)
 
     # the spice netlist spells bit 3 of sel as sel3

@@ -131,13 +131,13 @@ def test_ports_must_match():
 
 def test_missing_netlist_fails(capsys, tmp_path):
     fails_without_figures(capsys, ["--netlist", str(tmp_path / "absent.spice"), "--out", str(tmp_path)],
-                          "cannot read netlist")
+                          "cannot read the netlist")
 
 
 def test_include_loop_fails(tmp_path):
     path = tmp_path / "loop.spice"
     path.write_text('.include "loop.spice"\n')
-    with pytest.raises(run_logic.LogicBenchError, match="nest deeper"):
+    with pytest.raises(run_logic.NetlistError, match="includes itself"):
         run_logic.spice_lines(path)
 
 

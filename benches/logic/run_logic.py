@@ -10,6 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "tools"))
+from spice_reader import NetlistError, spice_lines, subcircuits  # noqa: E402
+
 VECTORS = 64
 
 # summary line, figure, items a vector
@@ -23,10 +26,9 @@ KIT_VERILOG = ["primitives.v", "sky130_fd_sc_hd.v"]
 # functional models with power pins, so a cell cut off from a supply drives x
 KIT_DEFINES = ["-DFUNCTIONAL", "-DUSE_POWER_PINS", "-DUNIT_DELAY="]
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
-INCLUDE_DEPTH = 8
 
 
-class LogicBenchError(Exception):
+class LogicBenchError(NetlistError):
     pass
 
 
@@ -54,52 +56,6 @@ def read_summary(top, log):
 
 
 # gate netlist
-
-def spice_lines(path, depth=0):
-    """Lines of a SPICE file with its includes read in and continuation lines joined."""
-    if depth > INCLUDE_DEPTH:
-        raise LogicBenchError(f"includes nest deeper than {INCLUDE_DEPTH} at {path}")
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LogicBenchError(f"cannot read netlist {path}: {error.strerror}")
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".include" and len(words) == 2:
-            target = Path(words[1].strip("\"'"))
-            lines += spice_lines(target if target.is_absolute() else Path(path).parent / target, depth + 1)
-        elif line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(lines):
-    """Pins and body lines of every subckt, by name."""
-    found = {}
-    body = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise LogicBenchError("a .subckt line has no name")
-            if body is not None:
-                raise LogicBenchError(f"subckt {words[1]} starts inside another")
-            body = []
-            found[words[1]] = ([word for word in words[2:] if "=" not in word], body)
-        elif keyword == ".ends":
-            body = None
-        elif body is not None:
-            body.append(line)
-    if body is not None:
-        raise LogicBenchError("the last subckt has no .ends")
-    return found
-
 
 def net(name):
     return name if IDENTIFIER.fullmatch(name) else f"\\{name} "
@@ -225,7 +181,7 @@ def main(argv=None):
     try:
         folder.mkdir(parents=True, exist_ok=True)
         counts, figures = run_all(Path(args.rtl), netlist, folder)
-    except (LogicBenchError, OSError) as error:
+    except (NetlistError, OSError) as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 1
 
