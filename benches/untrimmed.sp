@@ -41,9 +41,15 @@ let code_needed = 31*(const.vcode[0] - target)/(const.vcode[0] - const.vcode[1])
 let vmid = (const.vcode[0] + const.vcode[1])/2
 let error_c = tx + (vmid - vx)/slope - 37
 let v16 = const.vcode[2]
+let v0 = const.vcode[0]
+let v31 = const.vcode[1]
 echo "code_needed = $&code_needed"
 echo "error_c = $&error_c"
 echo "vout16_v = $&v16"
+* end outputs and the target, to tell a code read through a clipped end
+echo "vout0_v = $&v0"
+echo "vout31_v = $&v31"
+echo "target_v = $&target"
 echo "vs_v = $&vs_v"
 echo "vtap_v = $&vtap_v"
 echo "input_mv = $&input_mv"

@@ -13,6 +13,9 @@ def test_untrimmed():
     assert figures["error_c"] == pytest.approx(0.29526, abs=0.002)
     assert figures["vtap_v"] == pytest.approx(0.8122 + 0.000508*16, abs=1e-6)
     assert figures["cell_drive_v"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["vout0_v"] == pytest.approx(1.0906, abs=1e-4)
+    assert figures["vout31_v"] == pytest.approx(1.0906 - 31*0.023876, abs=1e-4)
+    assert figures["target_v"] == pytest.approx(0.8222 - 2*0.044299, abs=1e-6)
 
 
 def test_trim():
