@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 
-.PHONY: all decoder layout layout_png tables transfer typical crossings test signoff check clean
+.PHONY: all decoder layout layout_png tables transfer typical crossings skew test signoff check clean
 
 all: decoder
 
@@ -46,6 +46,10 @@ typical: decoder layout
 # CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
 crossings: decoder
 	$(PYTHON) benches/blocks/crossings.py benches/blocks/crossings.toml $(CROSSINGS)
+
+# lvt threshold drift against the standard devices at tt, 30 seeds on the extracted core, three runs at a time
+skew: decoder layout
+	$(PYTHON) benches/blocks/skew.py --out build/skew -j 3
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
