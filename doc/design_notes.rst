@@ -363,6 +363,77 @@ Each block's shortest bench was run once at the corners that cross process, supp
 
 The lowest follower margin lies at fast_cold (66.6 degrees), and lower still with the capacitors low at the same corner (64.5 degrees at fast_cold_passives_low, which is not a crossing but was added to the file for this loop). The sign-off corners do not reach either. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
 
+Drift of lvt against standard devices
+-------------------------------------
+
+The channel reads a weighted difference of M1's lvt threshold and M2's standard threshold, so any drift of one NMOS type against the other moves Vs as if the die were at another temperature. The kit's corners move both types together, and its mismatch sections draw each device on its own with no drift between types. The statistics section of the kit's combined model library, which is commented out, gives each NMOS type an independent global threshold sigma of 6 mV through per-type variables that the library holds at zero. The mismatch rows of the sign-off run therefore cannot show this drift, and ``make skew`` measures it.
+
+``make skew`` runs ``benches/blocks/skew.py``, which calls ``signoff sim benches/blocks/skew.toml`` at tt for lvt drifts of -6, -3, 0, +3 and +6 mV against the standard devices. The configuration lists the cells of the channel sign-off with the drawn core and its layout key, so every run simulates the extracted core. Its two command benches (``benches/blocks/skew_bench.py``) copy the model header that signoff supplies, set ``sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc`` in the copy right after the kit's global parameters, and run the body of ``benches/untrimmed.sp`` or ``benches/trim.sp`` against the run's netlist. The untrimmed bench runs the 30 seeds of the sign-off mismatch rows (``--samples 30``) and the trim bench runs once without mismatch. At zero drift all 30 codes equal those of ``signoff sim signoff/thermo.toml untrimmed --corner tt`` to the printed digit, and the trim bench gives the sign-off run's best code (16) and trimmed error (0.245 C). With the variable set the seeds still differ, and 3 sigma of the code stays between 6.2 and 6.6 codes at every drift. The script keeps three signoff runs going at a time with one ngspice each, writes its table to ``build/skew/skew.txt`` and fails when a simulation fails or a figure is missing. A drift that the trim cannot cover is a row of the table, not a failure. The whole run took 19 min 45 s (56 min of CPU).
+
+The kit multiplies the variable by each instance's corner size factor, which is 1.15 for the 7/1 lvt units and 1.31 for the 7/0.5 units. A 6 mV setting therefore raises M1's threshold by about 7 mV, weighting the units by their length in the stack. Vs fell by 15.6 mV at +6 mV, about 2.2 times that shift, where the square-law weight w1 = 2.0 gives 14 mV.
+
+The untrimmed bench takes the code that nulls the 37 C error from a line through the outputs at codes 0 and 31. At 3 mV of drift the far end already leaves the output window (down to 0.005 V at +3 mV and up to 1.58 V at -3 mV), and a clipped end bends that line. Where an end output lies outside 0.25 to 1.35 V, the code is read from the other end with the seed's volts per code from the zero-drift run, because the drift moves Vs and leaves the tap step and the gain alone. Every seed at every nonzero drift was read this way. At +-3 mV it moves the mean by up to 0.04 codes and 3 sigma by up to 0.27 codes against the bench's own line. At +6 mV, with the code 31 output pinned at 0.004 V, the bench's own line put the codes between -49.7 and -12.6. The reading shift is taken at a fixed code against the nominal range-1 line. The table is the output of ``make skew`` (tt, extracted core, ``build/skew/skew.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lvt drift (mV)
+     - shift of Vs (mV)
+     - reading shift at 37 C (C)
+     - code needed, mean and 3 sigma
+     - mean - 3 sigma to mean + 3 sigma
+     - inside codes 0 to 31
+     - best code, trim bench
+     - trimmed error over 25 to 45 C (C)
+     - within 1.2 C
+   * - -6
+     - +14.51
+     - -15.08
+     - 42.79 +- 6.18
+     - 36.61 to 48.97
+     - no
+     - 31
+     - 6.830
+     - no
+   * - -3
+     - +7.37
+     - -7.66
+     - 29.21 +- 6.27
+     - 22.94 to 35.47
+     - no
+     - 30
+     - 0.404
+     - yes
+   * - 0
+     - 0
+     - 0
+     - 15.20 +- 6.36
+     - 8.84 to 21.55
+     - yes
+     - 16
+     - 0.245
+     - yes
+   * - +3
+     - -7.64
+     - +7.90
+     - 0.74 +- 6.47
+     - -5.73 to 7.21
+     - no
+     - 1
+     - 0.226
+     - yes
+   * - +6
+     - -15.59
+     - +16.13
+     - -14.31 +- 6.60
+     - -20.91 to -7.71
+     - no
+     - 0
+     - 7.819
+     - no
+
+The trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, the condition of the specification's trim-range row. A die at the mean code is covered from -3.4 to +3.1 mV. Both ends are interpolated linearly between the drifts that were run. Each mV of drift moves the reading by 2.5 to 2.7 C, so one sigma of the kit's own drift (6 mV) moves it by 15 to 16 C and leaves a trimmed error of 6.8 to 7.8 C. The trim covers about a third of that sigma with the mismatch margin kept. Only tt was run, and the standard devices' own drift was not applied.
+
 Design failures
 ---------------
 
