@@ -87,8 +87,8 @@ def main():
     errors = [line for line in (done.stdout + done.stderr).splitlines() if ERROR.match(line)]
     figures = [line.strip() for line in done.stdout.splitlines() if FIGURE.match(line)]
     if done.returncode or errors or not figures:
-        print(f"ngspice exit {done.returncode}, {len(errors)} error lines, {len(figures)} figures; see {run_path[:-3]}.log",
-              file=sys.stderr)
+        print(f"ngspice exit {done.returncode}, {len(errors)} error lines, {len(figures)} figures, "
+              f"see {run_path[:-3]}.log", file=sys.stderr)
         for line in errors[:5]:
             print(line, file=sys.stderr)
         return 1
