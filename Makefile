@@ -10,7 +10,7 @@ DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder model logic layout layout_png datasheet_plots tables transfer typical crossings flow test signoff check clean
+.PHONY: all decoder model logic layout layout_png datasheet_plots tables transfer typical crossings flow skew test signoff check clean
 
 all: decoder model
 
@@ -66,6 +66,10 @@ crossings: decoder
 # the trim decoder through the stock OpenROAD flow, in build/flow
 flow: decoder
 	$(PYTHON) -B flow/run_flow.py
+
+# lvt threshold drift against the standard devices at tt, 30 seeds on the extracted core, three runs at a time
+skew: decoder layout
+	$(PYTHON) benches/blocks/skew.py --out build/skew -j 3
 
 test:
 	cd tests && $(PYTHON) -m pytest -q
