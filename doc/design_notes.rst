@@ -811,3 +811,10 @@ Crossings table parser
 
 Model bench, lost tap level
    The gain deck read the loaded tap after an operating point and used it to place the input steps, but the next analysis made a new plot and the level was gone. It is kept in the const plot now, as the other benches keep their scalars.
+
+Untrimmed code through a clipped end
+   The untrimmed bench takes the code that nulls the 37 C error from a line through the outputs at codes 0 and 31. Under 3 mV or more of lvt drift one end leaves the output window and the line bends (at +6 mV it gave -49.7 to -12.6 codes). The bench now also prints both end outputs and the target, and the skew summary reads the code from the end that stays inside the window. The sign-off rows are unchanged, since no end clips without drift.
+
+Trim bench under the skew run's seeds
+   One ``signoff sim`` call with ``--samples 30`` ran the trim bench 30 times with mismatch as well. The skew script now makes one call a bench, and the trim bench runs once without mismatch.
+

@@ -76,7 +76,7 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - The kit's mismatch models carry no lvt-against-standard drift, and 6 mV on either type moves the reading by 16 to 23 C.
      - major (product)
      - A recorded skew run and a plain statement in the datasheet.
-     - not built yet: the skew make target (pending)
+     - make skew (tt, extracted core, 30 seeds), recorded in the design notes and the datasheet: the trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, and 6 mV moves the reading by 15 to 16 C; the standard type's own drift was not applied
    * - DR14
      - The op-amp tail left saturation at the lowest vs.
      - medium

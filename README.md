@@ -63,12 +63,12 @@ The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both 
 
 ## Using the project
 
-The project needs ngspice, Yosys, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, pytest and gdstk, and the installed sign-off command `signoff`. The sign-off command is the project's sign-off. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means every failing item is on the pending list.
+The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, pytest and gdstk, and the installed sign-off command `signoff`. The sign-off command is the project's sign-off. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means every failing item is on the pending list.
 
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist and the core layout, run the tests, then signoff run on every configuration
 
-`make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 542 s` (about 9 minutes). Most of it is the channel's sign-off run (442 s for its rows and 89 s for the planted fault).
+`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record, and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run. `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 542 s` (about 9 minutes). Most of it is the channel's sign-off run (442 s for its rows and 89 s for the planted fault).
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
@@ -88,8 +88,12 @@ The project needs ngspice, Yosys, Magic, netgen and KLayout, the SKY130 kit unde
 | spice | one subcircuit a block; `thermo_channel.spice` (the open channel, whose two loops close at its pins, and thermo_channel, which closes them) and `thermo_core.spice` are the levels above |
 | rtl | the trim decoder and its synthesis script |
 | benches | the channel benches of the sign-off run, the nominal lines and the pin drive |
+| benches/model | the model bench: block decks, the transistor and model sweeps, and the fit |
+| benches/logic | the decoder's Icarus testbench, reset test and their script |
+| model | the Verilog-A model of the channel |
+| flow | the stock OpenROAD flow configuration of the trim decoder, its script, its corner timing and the proof against the channel's netlist |
 | benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C`, and the crossing corners of `make crossings` |
-| tools | table and design-point scripts, netlist generators, the decoder netlist writer |
+| tools | table and design-point scripts, netlist generators and their wire loads, the decoder netlist writer, the datasheet plots |
 | tests | tests of the project's own measurements and scripts; `tests/cases` holds their inputs, `tests/faults` the planted faults |
 | signoff | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
-| doc | design notes, design review, the Vs and layout pictures |
+| doc | the datasheet and its curves, design notes, design review, the Vs and layout pictures |
