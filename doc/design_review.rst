@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). The last column names the test or run that shows the fault is gone, and says so where that part is not built yet.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). The last column names the test or run that shows the fault is gone.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - The netlist form (nf, wide or narrow instances) moved vs and its corner shift by several mV.
      - major
      - The schematic is written as the layout's unit instances, repeated, with no nf, m= or mult=.
-     - device tables on the schematic's units; the extracted core is not drawn yet (pending)
+     - device tables on the schematic's units; every channel bench simulates the extracted core, whose layout matches the schematic in LVS (thermo_core run)
    * - DR11
      - Without the follower, M1 sat within a few tens of mV of saturation at 1.62 V and vs moved 3.7 mV over the supply range.
      - major

@@ -76,6 +76,15 @@ def test_compare_leaves_out_points_outside_window():
     assert error is None
 
 
+def test_uncovered_temperatures_are_named():
+    temps = np.array([0.0, 5.0, 10.0])
+    low_code = np.array([True, True, False])
+    high_code = np.array([False, True, True])
+    assert model_bench.uncovered_temps(temps, low_code | high_code) == []
+    assert model_bench.uncovered_temps(temps, low_code) == [10.0]
+    assert model_bench.uncovered_temps(temps, high_code) == [0.0]
+
+
 def test_trim_code_and_clamp():
     transfer = {"transfer_tx": 39.0, "transfer_vx": 0.6746, "transfer_s0": -0.013,
                 "transfer_s1": -0.0444}

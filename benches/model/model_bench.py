@@ -180,6 +180,11 @@ def compare(transistor, model, slope, low, high):
     return float(np.max(np.abs(model[inside] - transistor[inside]))/abs(slope)), inside
 
 
+def uncovered_temps(temps, covered):
+    """Temperatures of a range that no code compared, so the agreement would not span the range."""
+    return [float(temp) for temp, hit in zip(temps, covered) if not hit]
+
+
 def model_card(params):
     names = ("tfit", "a0", "a1", "a2", "c0", "c1", "rstring", "g0", "g1", "k0", "k1",
              "e0", "e1", "d0", "d1")
@@ -265,6 +270,7 @@ def bench(header, netlist, folder, vdd):
     points = 0
     for rangeindex in (0, 1):
         slope = transfer[f"transfer_s{rangeindex}"]
+        covered = None
         for code in codes:
             ahead = [f".param code={code} rng={rangeindex}"]
             name = f"r{rangeindex}_c{code}"
@@ -278,11 +284,13 @@ def bench(header, netlist, folder, vdd):
                              "model.txt")
             error, inside = compare(column(channel, "v(vsample)"), column(model, "v(vsample)"),
                                     slope, low, high)
-            if code == trim and not inside.all():
-                raise BenchError(f"range {rangeindex} at the trim code {trim} leaves the output window")
             if error is not None:
                 worst[rangeindex] = max(worst[rangeindex], error)
             points += int(inside.sum())
+            covered = inside if covered is None else covered | inside
+        uncovered = uncovered_temps(column(channel, "temp-sweep"), covered)
+        if uncovered:
+            raise BenchError(f"range {rangeindex} is compared at no code at {uncovered} C")
 
     figures = {
         "error_c": max(worst.values()),

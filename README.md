@@ -1,6 +1,6 @@
 # Dolmen-thermo
 
-Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction.
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner, and doc/datasheet.rst is the channel's reference manual.
 
     Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
 
@@ -11,7 +11,7 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from `signoff run signoff/thermo.toml`, run by `.ci/run` on a clean clone of the commit that added the 70 um follower capacitor, with the core extracted from its layout (Magic, capacitance only) and the other blocks as schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7088bc4, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` and `signoff run signoff/thermo_core.toml`, both SIGNOFF PASS. The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -19,31 +19,40 @@ Every figure below comes from `signoff run signoff/thermo.toml`, run by `.ci/run
 | range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.140 C | 0.404 C | 0.363 C |
 | largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.549 C | 0.543 C | 0.559 C |
 | error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.245 C | 0.318 C | 0.334 C |
-| code that nulls the 37 C error, mean and 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 15.2 +- 6.4 | 15.6 +- 6.7 | 12.9 +- 6.1 |
+| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 8.8 to 21.6 | 8.9 to 22.2 | 6.8 to 19.0 |
 | untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.16 C | 1.20 C | 1.13 C |
 | output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.033 C | 0.037 C | 0.030 C |
 | output span, range 0 (span) | at least 0.8 V | 0.912 V | 0.946 V | 0.888 V |
 | output span, range 1 (span) | at least 0.8 V | 0.889 V | 0.915 V | 0.870 V |
 | end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.106 V | 0.087 V | 0.127 V |
-| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 71.6 deg | 72.5 deg | 70.6 deg |
-| phase margin in range 1, the same (loop) | 55 deg | 75.7 deg | 80.1 deg | 71.1 deg |
-| op-amp loop alone, range 0 and range 1 (loop) | | 71.6 and 85.1 deg | 72.5 and 85.3 deg | 70.6 and 84.7 deg |
-| follower loop alone (loop) | | 75.7 deg | 80.1 deg | 71.1 deg |
-| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 31.6 us | 31.1 us | 32.2 us |
-| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 71.1 us | 80.8 us | 62.0 us |
+| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 70.4 deg | 68.6 deg |
+| phase margin in range 1, the same (loop) | 55 deg | 75.8 deg | 80.2 deg | 71.1 deg |
+| op-amp loop alone, range 0 and range 1 (loop) | | 69.5 and 84.4 deg | 70.4 and 84.6 deg | 68.6 and 84.0 deg |
+| follower loop alone (loop) | | 75.8 deg | 80.2 deg | 71.1 deg |
+| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 32.1 us | 30.5 us | 32.3 us |
+| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 70.3 us | 80.2 us | 61.6 us |
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.977 V |
 | power from the supply and both references (power) | 80 uW at tt | 53.2 uW | | |
+| Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.135 C | 0.144 C | 0.134 C |
+| decoder testbench failures and unknown outputs after reset, RTL and gate netlist in Icarus (logic) | 0 | 0 and 0 | | |
+| decoder through the stock OpenROAD flow: violations, and worst slack at the slow and fast corners with a 5 % derate (flow) | 0, at least 0 ns | 0, 1.031 ns and 0.268 ns | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 45.1, 54.6, 54.0 and 71.1 us). The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit.
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 45.5, 54.6, 53.5 and 70.3 us). The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit. The estimated wire loads of the schematic blocks took about 2 degrees from the range-0 op-amp loop, mostly through the ladder's straps.
 
-The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches, and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 19,202 um2 (thermo_core.area_um2, the same run). doc/thermo_core_layout.png shows it.
+The model (model/thermo_channel.va, OpenVAF) is fitted at each corner by the model bench from block runs at that corner: the core alone, the unloaded string and the gain stage of each range with the string attached. It is then swept against the transistor channel over both ranges at the trim code and 8 codes either side. The decoder's testbench walks all 64 input vectors through a model of the tap and range switches, and its reset test drives every vector from unknown inputs, on the RTL and on the synthesised gate netlist.
+
+The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches (247 devices), and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 19,202 um2 (thermo_core.area_um2). doc/thermo_core_layout.png shows it.
 
 | planted fault | what it does | caught by |
 |---|---|---|
 | startup_leg_open | cuts the start-up leg in the bias schematic and the layout script alike; the core is redrawn and extracted | startup_r1 (300 us at every corner) |
+| ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy) | trimmed_error (1.31 to 2.29 C) |
+| trim_bits_swapped | swaps trim[1] and trim[2] in the decoder's tap select; the decoder netlist is rebuilt | logic_bench (128 failed checks) |
 | lvt_implant_off | leaves the lvt implant off M1 in the layout script | LVS of the core |
 
-Rows still open, and parts not built yet, are listed in `signoff/pending` with their reasons: the Verilog-A model and its agreement row, the logic bench and flow of the trim decoder, the ladder-node and trim-bit faults, and the skew run.
+The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
+
+`signoff/pending` lists no open row.
 
 ## Pins
 
@@ -57,7 +66,7 @@ Rows still open, and parts not built yet, are listed in `signoff/pending` with t
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
 | vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
 
-The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 6.8 and 22.2 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 6.8 codes at the low end, so vref must hold within about 6 mV (0.5 %) of 1.2 V.
+The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 6.8 and 22.2 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 6.8 codes at the low end and 8.8 at the high end, so vref must lie within -8.4 and +6.5 mV of 1.2 V (about 0.5 %), less whatever lvt drift uses.
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope.
 
@@ -68,7 +77,7 @@ The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilo
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist and the core layout, run the tests, then signoff run on every configuration
 
-`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record, and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run. `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 542 s` (about 9 minutes). Most of it is the channel's sign-off run (442 s for its rows and 89 s for the planted fault).
+`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 1048 s` (about 17 minutes). Most of it is the channel's sign-off run (641 s for its rows and 390 s for its three planted faults, which run one after another).
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
