@@ -72,6 +72,16 @@ def plot_transfer(plt, runs, transfer, output):
     figure.savefig(output)
 
 
+def finish_single(figure, axes, xlabel, ylabel, title, output):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title}\n({SOURCE})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def plot_trimmed_error(plt, runs, output):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
@@ -79,13 +89,8 @@ def plot_trimmed_error(plt, runs, output):
         axes.plot(table["temp-sweep"], table["error"], label=corner)
     for limit in (-1.2, 1.2):
         axes.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("reading error (C)")
-    axes.set_title(f"range 1 after one-point trim at 37 C\n({SOURCE})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish_single(figure, axes, "temperature (C)", "reading error (C)",
+                  "range 1 after one-point trim at 37 C", output)
 
 
 def plot_trim_codes(plt, runs, transfer, output):
@@ -97,13 +102,7 @@ def plot_trim_codes(plt, runs, transfer, output):
         axes.plot(np.arange(32), levels, marker=".", label=corner)
     target = transfer["transfer_vx"] + transfer["transfer_s1"]*(37 - transfer["transfer_tx"])
     axes.axhline(target, color="k", linestyle="--", linewidth=0.8, label="37 C on the nominal line")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("Vout at 37 C (V)")
-    axes.set_title(f"range 1 output against trim code\n({SOURCE})", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish_single(figure, axes, "trim code", "Vout at 37 C (V)", "range 1 output against trim code", output)
 
 
 def plot_startup(plt, runs, output):

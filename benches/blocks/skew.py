@@ -9,6 +9,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "tools"))
+import transfer_lines  # noqa: E402
+
 CONFIG = "benches/blocks/skew.toml"
 TRANSFER = "benches/transfer.inc"
 DRIFTS_MV = (-6.0, -3.0, 0.0, 3.0, 6.0)
@@ -187,10 +190,10 @@ def reach(rows, low, high):
 
 
 def transfer_slope(path=TRANSFER):
-    match = re.search(rf"\btransfer_s1\s*=\s*({NUMBER})", open(path).read())
-    if not match:
-        raise RunError(f"{path} gives no transfer_s1")
-    return float(match[1])
+    try:
+        return transfer_lines.read_transfer(path)["transfer_s1"]
+    except ValueError as error:
+        raise RunError(str(error)) from None
 
 
 def covered_text(ends, rows, what):

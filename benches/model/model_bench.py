@@ -13,6 +13,9 @@ DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = os.path.join(ROOT, "build", "model", "thermo_channel.osdi")
 TRANSFER = os.path.join(ROOT, "benches", "transfer.inc")
 
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import transfer_lines  # noqa: E402
+
 TFIT = 37.0
 FIT_CODE = 16
 CODE_SPREAD = 8
@@ -148,14 +151,10 @@ def split_blocks(table, sweep, count):
 
 
 def read_transfer(path=TRANSFER):
-    text = open(path).read()
-    constants = {}
-    for name in ("transfer_tx", "transfer_vx", "transfer_s0", "transfer_s1"):
-        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", text)
-        if not match:
-            raise BenchError(f"{name} is not in {os.path.basename(path)}")
-        constants[name] = float(match.group(1))
-    return constants
+    try:
+        return transfer_lines.read_transfer(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def trim_code(params, transfer, vref):
