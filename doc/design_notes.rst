@@ -821,3 +821,9 @@ Trim bench under the skew run's seeds
 Model bench window at ss_cold
    The model bench first asked that every point of the trim code lie inside the output window. In the first CI run, range 0 at the trim code read 0.2501 V at 70 C and ss_cold, 0.1 mV above the window's floor, so any small shift would have failed the bench although the code 8 below still covered that temperature. The bench now asks that each temperature of a range be compared at one code at least.
 
+Command benches that did not read the netlist
+   The first logic and flow benches ran the RTL and the flow from source alone, and the sign-off command refused their figures, since nothing tied them to the netlist that the channel simulates. The logic bench now also runs its testbench and reset test on the gate netlist that the run supplies, and the flow script proves with a SAT miter in Yosys that the routed netlist computes the same logic as that gate netlist.
+
+Logic bench and the decoder's wire loads
+   Once the decoder netlist carried its estimated wire loads, the logic bench's reader refused the capacitor lines as devices that are no cell instance, and 13 tests failed. A capacitor from a net to vss is now passed over as carrying no logic; a capacitor between two signals still fails.
+

@@ -1,6 +1,6 @@
 # Dolmen-thermo
 
-Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner, and doc/datasheet.rst is the channel's reference manual.
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
 
     Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
 
