@@ -2,7 +2,7 @@ thermo core follower loop gain, broken between x and xf
 
 vdd vdd 0 {vdd}
 iref vdd iref 2u
-xcore vdd 0 iref vs vbn x xf g sd thermo_core
+xcore vdd 0 iref vs vbn x xf g sd iref thermo_core
 * the follower gate is far stiffer than x at every frequency here, so voltage injection is exact enough
 vinj xf x dc 0 ac 1
 

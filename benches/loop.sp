@@ -6,7 +6,7 @@ loop: op-amp loop gain in both ranges and the follower loop of the cell mirror
 .include spice/thermo_channel.spice
 
 * channel with both loops open
-xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out thermo_channel_open
+xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out iref thermo_channel_open
 
 * follower loop probe, x to xf
 vfollower xf x dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt cascode_bias vdd vss iref vcn vcp vbn st vs sd
+.subckt cascode_bias vdd vss iref vcn vcp vbn st vs sd iref_gate
 
 * reference, iref into four vbn units
 XMR0 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -7,8 +7,16 @@ XMR2 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XMR3 iref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * the follower keeps vbn a separate net from the iref pin; lvt keeps the pin below 1.3 V at 1.62 V
-XMH vdd iref vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its gate is a core pin of its own, joined to iref one level up, so that a bench can break the iref loop
+XMH vdd iref_gate vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHS vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* iref loop compensation, about 2 pF of gate on iref
+* the iref node would otherwise cross near 30 MHz, far above the vbn pole, with 3 degrees of margin
+XMC0 vss iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 vss iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 vss iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3 vss iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos gate line
 XMB1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
-.subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out
+.subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out iref_gate
 
 * sensing core
-xcore vdd vss iref vs vbn x xf g sd thermo_core
+xcore vdd vss iref vs vbn x xf g sd iref_gate thermo_core
 
 * trim reference
 xstring vref vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
@@ -105,7 +105,8 @@ cwire_range range vss 7.8f
 
 .ends thermo_channel_open
 
-* closes the follower loop (x to xf) and the op-amp loop (amp_out to vout), which the loop bench breaks at the open channel's pins
+* closes the follower loop (x to xf), the op-amp loop (amp_out to vout) and the iref loop (iref to iref_gate),
+* which the loop bench breaks at the open channel's pins
 .subckt thermo_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
-xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x x vout thermo_channel_open
+xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x x vout iref thermo_channel_open
 .ends thermo_channel

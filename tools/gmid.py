@@ -405,7 +405,8 @@ def cell_netlist(c):
               for k in range(c.follower_sinks)]
     lines += ["", "* about 10 pF at x holds the follower loop crossing below the mirror gate pole, "
               "with 64 degrees left at ff, 0 C and low capacitors",
-              f"XC1 x vss {KIT}cap_mim_m3_1 w={c.extra.get('cap_w', 70)} l={c.extra.get('cap_l', 70)}",
+              "* returned to vdd, so that x and the mirror gate follow supply ripple above the loop's bandwidth",
+              f"XC1 x vdd {KIT}cap_mim_m3_1 w={c.extra.get('cap_w', 70)} l={c.extra.get('cap_l', 70)}",
               ".ends", ""]
     return "\n".join(lines)
 

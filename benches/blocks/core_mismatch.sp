@@ -2,7 +2,7 @@ thermo core vs for mismatch seeds
 
 vdd vdd 0 {vdd}
 iref vdd iref 2u
-xcore vdd 0 iref vs vbn x x g sd thermo_core
+xcore vdd 0 iref vs vbn x x g sd iref thermo_core
 xload 0 vs 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control

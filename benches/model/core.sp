@@ -3,7 +3,7 @@ model core: vs of the sensing core against temperature
 .include benches/drive.inc
 
 * follower loop closed, vs drives only the op-amp gate
-xcore vdd 0 iref vs vbn x x g sd thermo_core
+xcore vdd 0 iref vs vbn x x g sd iref thermo_core
 
 .control
 set num_threads=1
