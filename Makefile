@@ -10,7 +10,7 @@ DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder model logic layout layout_png datasheet_plots tables transfer typical crossings flow skew test signoff check clean
+.PHONY: all decoder model logic layout layout_png capm_rule datasheet_plots tables transfer typical crossings flow skew test signoff check clean
 
 all: decoder model
 
@@ -38,6 +38,10 @@ layout:
 
 layout_png: layout
 	klayout -zz -r layout/draw_png.py -rd gds=$(CORE_GDS) -rd png=doc/thermo_core_layout.png
+
+# capm.10 from the kit's older KLayout deck, which the sign-off's DRC does not carry
+capm_rule: layout
+	$(PYTHON) tools/capm_rule.py $(CORE_GDS)
 
 # the datasheet's curves from the run folders of a sign-off run; RUNS names another run
 RUNS ?= build/signoff/thermo/spec
@@ -78,7 +82,7 @@ test:
 signoff: decoder model layout
 	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
 
-check: decoder model layout test signoff
+check: decoder model layout test capm_rule signoff
 
 clean:
 	rm -rf build

@@ -276,11 +276,13 @@ Layout of the core
 - M1 and M2 form one common-centroid array of two columns, in which each row holds a stack of one device and a stack of the other, alternating from row to row, with the drains facing the middle. A row of dummies lies above and below, and a one-unit dummy closes each outer end.
 - M3 and M4 form a second array of the same pattern, with dummy rows above and below.
 - A tap strip runs between every two array rows and joins the guard ring at both ends, and every group has its own ring. Each group of PMOS devices has its own nwell.
-- The cascodes, the follower and its sinks, the bias generator and the start-up leg sit in one n-type row and one p-type row.
-- The 70 um by 70 um MIM capacitor at x lies over the mirror array, with its bottom plate on vss and its top plate through via3 to met4.
+- The cascodes, the follower and its sinks, the bias generator, the four iref capacitors (MC0 to MC3) and the start-up leg sit in one n-type row along the bottom. The p-type row lies above the M1/M2 array.
+- The 70 um by 70 um MIM capacitor at x sits beside the M1/M2 array, below the mirror array. Its bottom plate (met3) goes to vdd and its top plate through via3 to met4.
 - Wiring is straight: met1 verticals, met2 tracks and one met1 spine a net. The start-up leg reaches x through one jumper, which the planted start-up fault removes.
 
-Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen, extracts 2,403 fF of wiring capacitance, and gives a follower-loop margin of 73.8, 74.8 and 74.7 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 19,202 um2 (thermo_core.area_um2, the same run), about twice the 0.01 mm2 the plan expected. The mirror array, with the capacitor over it, and the M1/M2 array take most of it. The planted fault that leaves the lvt implant off M1 fails LVS.
+The SKY130 periphery rules forbid capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10), so nothing below met2 is drawn under the capacitor. Signoff's DRC does not carry this rule. ``make capm_rule``, which ``make check`` runs before the sign-off, takes the capm.10 lines and the layer definitions they need from the kit's older deck (``sky130A.lydrc``), runs them on the core's GDS in KLayout and fails on any error. The same deck's front-end group also reports licon.12 on the 7 um and 8 um series stacks and on the four 8 um iref capacitors, which the periphery rules mark as a guideline that DRC does not check.
+
+Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd, iref_gate) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen (251 devices), extracts 2,594 fF of wiring capacitance, and gives a follower-loop margin of 73.9, 74.8 and 74.8 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 25,841 um2 (thermo_core.area_um2, the same run). It measured 19,202 um2 while the capacitor lay over the mirror array, which capm.10 does not allow. The mirror array, the capacitor and the M1/M2 array take most of it. ``make capm_rule`` finds no capm.10 error. The planted fault that leaves the lvt implant off M1 fails LVS.
 
 .. figure:: thermo_core_layout.png
 

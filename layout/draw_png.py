@@ -21,4 +21,4 @@ for layer, datatype, colour, pattern in styles:
     node.dither_pattern = pattern
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
-view.save_image(png, 600, 960)
+view.save_image(png, 600, 740)

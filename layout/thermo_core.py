@@ -25,7 +25,11 @@ NMOS_ROW = [
     ("MR1", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
     ("MR2", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
     ("MR3", "nfet_01v8", 2, 4, "iref", "vbn", "vss"),
-    ("MH", "nfet_01v8_lvt", 4, 1, "vdd", "iref", "vbn"),
+    ("MC0", "nfet_01v8", 8, 8, "vss", "iref", "vss"),
+    ("MC1", "nfet_01v8", 8, 8, "vss", "iref", "vss"),
+    ("MC2", "nfet_01v8", 8, 8, "vss", "iref", "vss"),
+    ("MC3", "nfet_01v8", 8, 8, "vss", "iref", "vss"),
+    ("MH", "nfet_01v8_lvt", 4, 1, "vdd", "iref_gate", "vbn"),
     ("MHS", "nfet_01v8", 2, 4, "vbn", "vbn", "vss"),
     ("MB1", "nfet_01v8", 2, 4, "vbp", "vbn", "vss"),
     ("MB2", "nfet_01v8", 2, 4, "vcp", "vbn", "vss"),
@@ -44,14 +48,15 @@ PMOS_ROW = [
     ("MSP", "pfet_01v8", 2, 4, "sd", "vbp", "vdd"),
 ]
 
-# follower loop capacitor, top plate on x
+# follower loop capacitor, top plate on x, bottom plate on vdd
 CAPACITOR = dict(w=70, l=70)
 
 # spines left to right; st only holds the start-up jumper, and x is last so that its met3 landing stays clear of
 # the capacitor's bottom plate
 SPINES = ["vss", "vdd", "vs", "d1", "d2", "g", "p1", "p2", "vcn", "vcp", "vbp", "sd", "st", "x"]
 # tracks bottom up; st lies next to x so that the start-up jumper crosses no other track
-CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs", "st", "x"]
+CHANNEL_N = ["vss", "d1", "d2", "g", "vdd", "iref", "iref_gate", "xf", "vbn", "vbp", "vcp", "nr", "ni", "sd", "vcn", "vs",
+             "st", "x"]
 CHANNEL_P = ["x", "vs", "vcp", "vcn", "vbp", "sd", "p1", "p2", "vdd"]
 
 LAYERS = {
@@ -68,7 +73,7 @@ GAP = 210  # gate to gate on shared diffusion, no contact
 CONTACTED_GAP = 280
 TRACK = 620
 SPINE = 700
-ROW_GAP = 1200
+ROW_GAP = 900
 ARRAY_GAP = 1600  # room for a tap strip between rows
 
 cell = gdstk.Cell("thermo_core")
@@ -340,39 +345,42 @@ def build(path):
     p_groups = [name for name in ARRAYS if ARRAYS[name]["model"].startswith("p")]
     margin, left = 1500, 2000
 
-    # cascodes, follower, sinks and bias
+    # cascodes, follower, sinks, bias and the iref capacitors
     end, height = row(NMOS_ROW, left + margin, margin, "n", True, "n")
     right_row = end + margin
     ring("p", left - 800, 0, right_row, 2 * margin + height)
     ring_corner(right_row, 0, "vss")
     tracks_n = channel(CHANNEL_N, 2 * margin + height + 600)
-    tracks_p = channel(CHANNEL_P, max(tracks_n.values()) + 800)
+    middle = max(tracks_n.values()) + 600
 
-    # p-type devices of the cell and bias, in their own well
-    bottom = max(tracks_p.values()) + 600
-    end, height = row(PMOS_ROW, left + margin, bottom + margin, "p", False, "p")
-    right_well = end + margin
-    well_top = bottom + 2 * margin + height
-    ring("n", left - 800, bottom, right_well, well_top)
-    box("nwell", left - 1200, bottom - 400, right_well + 400, well_top + 400)
-    ring_corner(right_well, bottom, "vdd")
+    # the capacitor takes the left of the middle band, where nothing is drawn below met2
+    mim_x, mim_y = left - 500, middle + 300
 
-    # M1 and M2 beside them, a two-column checkerboard with dummy rows and a dummy unit at each end
-    # the array ring starts higher, so that the well's tie passes under it to the spine
+    # M1 and M2 beside it, a two-column checkerboard with dummy rows and a dummy unit at each end
     first, second = n_groups
     rows, width = two_columns(first, second, ends=True)
-    ring_left = right_well + 2000
+    ring_left = mim_x + nm(CAPACITOR["w"]) + 800
     right_n = ring_left + 800 + 2 * margin + width
-    top = array(rows, ring_left + 800 + margin, bottom + 1000 + margin, "n", {first: "d1", second: "d2"}, "vs",
+    top = array(rows, ring_left + 800 + margin, middle + margin, "n", {first: "d1", second: "d2"}, "vs",
                 (ring_left, right_n))
-    ring("p", ring_left, bottom + 1000, right_n, top + margin)
-    ring_corner(right_n, bottom + 1000, "vss")
+    ring("p", ring_left, middle, right_n, top + margin)
+    ring_corner(right_n, middle, "vss")
+    tracks_p = channel(CHANNEL_P, top + margin + 600)
 
-    # M3 and M4 above, in a second well
+    # p-type devices of the cell and bias above M1 and M2, facing their channel, in their own well
+    bottom = max(tracks_p.values()) + 600
+    end, height = row(PMOS_ROW, ring_left + 800 + margin, bottom + margin, "p", False, "p")
+    right_well = end + margin
+    well_top = bottom + 2 * margin + height
+    ring("n", ring_left, bottom, right_well, well_top)
+    box("nwell", ring_left - 400, bottom - 400, right_well + 400, well_top + 400)
+    ring_corner(right_well, bottom, "vdd")
+
+    # M3 and M4 across the top, in a second well
     p_first, p_second = p_groups
     rows, width = two_columns(p_first, p_second)
-    well_bottom = max(top + margin, well_top) + 2500
-    right_p = max(right_row, right_n, left + 2 * margin + width)
+    well_bottom = max(mim_y + nm(CAPACITOR["l"]) + 300, well_top) + 2500
+    right_p = max(right_row, right_n, right_well, left + 2 * margin + width)
     top = array(rows, left + margin, well_bottom + margin, "p", {p_first: "p1", p_second: "p2"}, "g", (left - 800, right_p))
     well_top = top + margin
     ring("n", left - 800, well_bottom, right_p, well_top)
@@ -388,7 +396,7 @@ def build(path):
     # start-up leg: the sink switch reaches x through this one jumper
     jumper("st", "x", leg_x, tracks_n)
 
-    capacitor(left + margin + 2000, well_top + 1500, spine_x)
+    capacitor(mim_x, mim_y, spine_x)
     draw_stubs(spine_x)
     for net, x in spine_x.items():
         ys = [y for one, y, _ in stubs if one == net]
@@ -397,7 +405,7 @@ def build(path):
     for net in ("vdd", "vss", "vs", "x", "g", "sd"):
         ys = sorted({y for one, y, _ in stubs if one == net})
         label("met1", net, spine_x[net], ys[len(ys) // 2])
-    for net in ("iref", "vbn", "xf"):
+    for net in ("iref", "iref_gate", "vbn", "xf"):
         label("met2", net, min(x for one, x, _, _ in verticals if one == net), tracks_n[net])
 
     library = gdstk.Library("thermo_core", unit=1e-6, precision=1e-9)
@@ -450,10 +458,10 @@ def jumper(net, to, x, tracks):
     box("met1", x - 150, tracks[net], x + 150, tracks[to])
 
 
-def capacitor(x0, top, spine_x):
-    """MIM over the mirror array: met3 bottom plate to vss, capm with via3 to a met4 top plate on x."""
+def capacitor(x0, y0, spine_x):
+    """MIM with its met3 bottom plate to vdd, capm with via3 to a met4 top plate on x."""
     width, length = nm(CAPACITOR["w"]), nm(CAPACITOR["l"])
-    y0 = top - length
+    top = y0 + length
     box("capm", x0, y0, x0 + width, top)
     box("met3", x0 - 300, y0 - 300, x0 + width + 300, top + 300)
     box("met4", x0, y0, x0 + width, top)
@@ -461,12 +469,12 @@ def capacitor(x0, top, spine_x):
         for dy in spread(length - 800, 200, 3000):
             box("via3", x0 + 400 + dx, y0 + 400 + dy, x0 + 600 + dx, y0 + 600 + dy)
 
-    # plates out to their spines, above every stub of the arrays
+    # plates out to their spines, across the p-type row below the mirror array
     tab = top + 1500
-    box("met3", x0 + width - 1000, tab - 250, spine_x["vss"] + 250, tab + 250)
+    box("met3", x0 + width - 1000, tab - 250, spine_x["vdd"] + 250, tab + 250)
     box("met3", x0 + width - 1000, top, x0 + width + 300, tab + 250)
-    via2(spine_x["vss"], tab)
-    stub("vss", tab, [spine_x["vss"]])
+    via2(spine_x["vdd"], tab)
+    stub("vdd", tab, [spine_x["vdd"]])
     box("met4", x0 + width - 1000, top - 1000, spine_x["x"] + 250, top)
     via3(spine_x["x"], top - 500)
     via2(spine_x["x"], top - 500)

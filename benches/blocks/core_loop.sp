@@ -2,7 +2,7 @@ thermo core follower loop gain, broken between x and xf
 
 vdd vdd 0 {vdd}
 iref vdd iref 2u
-xbias vdd 0 iref vcn vcp vbn x vs sd cascode_bias
+xbias vdd 0 iref vcn vcp vbn x vs sd iref cascode_bias
 xcell vdd 0 vs vcn vcp vbn x xf g thermo_cell
 * the follower gate is far stiffer than x at every frequency here, so voltage injection is exact enough
 vinj xf x dc 0 ac 1

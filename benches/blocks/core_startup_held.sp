@@ -7,7 +7,7 @@ iref vdd iref 2u
 * ammeters on the cell supply and on the start-up leg
 vcell vdd vddc 0
 vleg st x 0
-xbias vdd 0 iref vcn vcp vbn st vs sd cascode_bias
+xbias vdd 0 iref vcn vcp vbn st vs sd iref cascode_bias
 xcell vddc 0 vs vcn vcp vbn x x g thermo_cell
 xload 0 vs 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
