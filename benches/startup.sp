@@ -1,4 +1,4 @@
-startup: 10 us ramp of supply and references from all nodes at zero, and a start from the cell's off state
+startup: 10 us ramp of supply and references from all nodes at zero, a late iref and a start from the cell's off state
 .param code=16 rng=1 ramp=1 supply={vdd} current=2u delay=0 held=0
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 .include benches/transfer.inc
@@ -48,20 +48,24 @@ let stop = 0
 let index = 0
 let heldvalue = 0
 let rampvalue = 1
-let settle = vector(6)*0
-let final = vector(6)*0
-let ripple = vector(6)*0
+let settle = vector(8)*0
+let final = vector(8)*0
+let ripple = vector(8)*0
+let leg_gate_70c = 0
 op
 let cornervdd = v(corner_vdd)
 let cornertemp = v(corner_temp)
 
-* six runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state
-while index < 6
+* eight runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state,
+* then range 0 with iref 100 us late and from the off state
+while index < 8
   let rangepin = 1
   let supplyvalue = cornervdd
   let currentvalue = 2e-6
   let delayvalue = 0
   let stop = 300e-6
+  let heldvalue = 0
+  let rampvalue = 1
   if index = 0
     let rangepin = 0
   end
@@ -75,11 +79,22 @@ while index < 6
   if index = 4
     let currentvalue = 0
   end
-  let heldvalue = 0
-  let rampvalue = 1
   if index = 5
     let heldvalue = 1
     let rampvalue = 0
+  end
+
+  * range 0 settles within 50 us, so its added runs stop 250 us after iref, still past the 200 us limit
+  if index = 6
+    let rangepin = 0
+    let delayvalue = 100e-6
+    let stop = 350e-6
+  end
+  if index = 7
+    let rangepin = 0
+    let heldvalue = 1
+    let rampvalue = 0
+    let stop = 250e-6
   end
   alterparam rng = $&rangepin
   alterparam supply = $&supplyvalue
@@ -159,15 +174,38 @@ while index < 6
   let index = index + 1
 end
 
-let settle_r0 = 1e6*const.settle[0]
+* start-up switch gate at 70 c once settled, from the operating point at the corner's supply
+alterparam ramp = 0
+alterparam held = 0
+alterparam rng = 0
+alterparam supply = $&cornervdd
+alterparam current = 2e-6
+alterparam delay = 0
+reset
+option temp = 70
+save xdut.xchannel.sd
+op
+let leg_gate_70c = 1000*v(xdut.xchannel.sd)
+echo "leg_gate_70c_mv = $&leg_gate_70c"
+
+* each range settles by the worst of its start-up cases
+* the off-state starts are the ones that need the start-up leg
+let settle_r0_ramp = 1e6*const.settle[0]
+let settle_r0_late = 1e6*const.settle[6]
+let settle_r0_off = 1e6*const.settle[7]
+let settle_r0 = settle_r0_ramp
+if settle_r0_late > settle_r0
+  let settle_r0 = settle_r0_late
+end
+if settle_r0_off > settle_r0
+  let settle_r0 = settle_r0_off
+end
+
+* range 1 adds the ramp at 1.98 v
+let settle_ramp = 1e6*const.settle[1]
 let settle_high = 1e6*const.settle[2]
 let settle_late = 1e6*const.settle[3]
 let settle_off = 1e6*const.settle[5]
-
-* range 1 settles by the worst of its start-up cases: ramps at the corner supply and
-* at 1.98 v, iref 100 us late, and a start from the cell's off state, the one case
-* that needs the start-up leg
-let settle_ramp = 1e6*const.settle[1]
 let settle_r1 = settle_ramp
 if settle_high > settle_r1
   let settle_r1 = settle_high
@@ -181,6 +219,9 @@ end
 let ripple_mv = 1000*vecmax(const.ripple)
 let vout_no_iref = const.final[4]
 echo "settle_r0_us = $&settle_r0"
+echo "settle_r0_ramp_us = $&settle_r0_ramp"
+echo "settle_r0_late_iref_us = $&settle_r0_late"
+echo "settle_r0_off_us = $&settle_r0_off"
 echo "settle_r1_us = $&settle_r1"
 echo "settle_r1_ramp_us = $&settle_ramp"
 echo "settle_high_supply_us = $&settle_high"

@@ -35,9 +35,9 @@ def test_header_without_the_kit_globals_fails():
 def test_deck_takes_the_supplied_core(monkeypatch):
     monkeypatch.chdir(ROOT)
     supplied = {"thermo_core", "opamp", "trim_string", "tap_mux", "gain_ladder", "pin_pulls", "trim_decoder"}
-    text = skew_bench.deck("benches/untrimmed.sp", HEADER, "/run/cells.spice", supplied)
+    text = skew_bench.deck("benches/blocks/skew_untrimmed.sp", HEADER, "/run/cells.spice", supplied)
     lines = text.splitlines()
-    assert lines[0].startswith("untrimmed:")
+    assert lines[0].startswith("skew untrimmed:")
     assert lines[1] == "* tt sample 3"
     assert lines.index('.include "/run/cells.spice"') < lines.index(".control")
     assert not any(line.lower().startswith(".include") and "spice/" in line for line in lines)
@@ -46,4 +46,4 @@ def test_deck_takes_the_supplied_core(monkeypatch):
 
     # a file that holds a supplied cell beside others cannot be dropped whole
     with pytest.raises(ValueError):
-        skew_bench.deck("benches/untrimmed.sp", HEADER, "/run/cells.spice", {"thermo_channel", "thermo_core"})
+        skew_bench.deck("benches/blocks/skew_untrimmed.sp", HEADER, "/run/cells.spice", {"thermo_channel", "thermo_core"})

@@ -22,6 +22,8 @@ def test_known_settling():
     # the worst range 1 case is the ramp, since the off-state run sees a plain step
     assert figures["settle_r1_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["settle_r0_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
+    assert figures["settle_r0_late_iref_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
+    assert figures["settle_r0_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["vout_no_iref_v"] == pytest.approx(0, abs=1e-3)
     assert figures["vs_ripple_mv"] == pytest.approx(0, abs=1e-3)
@@ -38,11 +40,43 @@ def test_slow_off_state_is_the_worst_range_1_case():
     assert figures["settle_r1_us"] == pytest.approx(figures["settle_off_us"])
 
 
+# range 0's band is 1.3 mV; 10 us more in one kind of run makes that run the worst of range 0
+@pytest.mark.parametrize("slow, figure", [("heldextra", "settle_r0_off_us"), ("lateextra", "settle_r0_late_iref_us"),
+                                          ("rampextra", "settle_r0_ramp_us")])
+def test_worst_range_0_case(slow, figure):
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={slow: "10u"}, edits=NO_DEAD_BIAS_CHECK)
+    assert code == 0, log
+    if slow == "heldextra":
+        assert figures[figure] == pytest.approx(1e6*30e-6*math.log(1/0.0013), abs=2)
+    else:
+        assert figures[figure] == pytest.approx(settle_us(0.0013, tau=30e-6), abs=2)
+    others = [name for name in ("settle_r0_off_us", "settle_r0_late_iref_us", "settle_r0_ramp_us") if name != figure]
+    assert all(figures[figure] > figures[name] + 30 for name in others)
+    assert figures["settle_r0_us"] == pytest.approx(figures[figure])
+
+
+def test_leg_gate_read_at_70_c_whatever_the_corner():
+    # a corner at 27 c: the stand-in's switch gate reads 1 mV/C
+    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK + [(".control", ".control\noption temp=27")])
+    assert code == 0, log
+    assert figures["leg_gate_70c_mv"] == pytest.approx(70, abs=1e-3)
+
+
+def test_missing_leg_gate_fails():
+    code, figures, log = run("startup.sp", "startup_rc.cir",
+                             edits=NO_DEAD_BIAS_CHECK + [("v(xdut.xchannel.sd)", "v(xdut.xchannel.nothing)")])
+    assert code != 0 or "leg_gate_70c_mv" not in figures, log
+
+
 def test_slow_output_reads_unsettled():
     code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log
     assert figures["settle_r1_us"] > 250
     assert figures["settle_off_us"] > 250
+    # the added range 0 runs stop 250 us after iref, past the 200 us limit
+    assert figures["settle_r0_us"] > 200
+    assert figures["settle_r0_off_us"] > 200
+    assert figures["settle_r0_late_iref_us"] > 200
 
 
 def test_dead_bias_in_range_stops_the_bench():
@@ -58,12 +92,13 @@ def test_missing_output_fails():
 
 
 def test_range_1_runs_at_37_c_and_the_rest_at_the_corner():
-    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK)
+    code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK + [(".control", ".control\noption temp=27")])
     assert code == 0, log
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
     # the corner's operating point, then an operating point and a transient for each run:
-    # range 0, the range 1 ramps at both supplies, iref late, iref absent, the off state
-    assert temperatures == [70, 70, 70, 37, 37, 37, 37, 37, 37, 70, 70, 37, 37]
+    # range 0, the range 1 ramps at both supplies, iref late, iref absent, the off state,
+    # range 0 with iref late and from the off state; last the leg gate's operating point at 70 C
+    assert temperatures == [27, 27, 27, 37, 37, 37, 37, 37, 37, 27, 27, 37, 37, 27, 27, 27, 27, 70]
 
 
 def test_missing_net_stops_the_bench():

@@ -1,5 +1,6 @@
 * channel stand-in: an ideal gain stage on a -1 mv/c cell, a 0.508 mv trim step and 1 mohm pin pulls
-.param vdd=1.8 supplygain=0 pullup3=0 pulldown4=0
+* tapbow bends the tap line between its ends, vsoffset moves vs
+.param vdd=1.8 supplygain=0 pullup3=0 pulldown4=0 tapstep=0.000508 tapbow=0 vsoffset=0
 .subckt stage vdd
 vtail tail 0 0.3
 rload vdd 0 1e12
@@ -8,8 +9,8 @@ rload vdd 0 1e12
 bcode code 0 v = (v(trim0) > 0.9 ? 1 : 0) + (v(trim1) > 0.9 ? 2 : 0) + (v(trim2) > 0.9 ? 4 : 0)
 + + (v(trim3) > 0.9 ? 8 : 0) + (v(trim4) > 0.9 ? 16 : 0)
 bgain gain 0 v = v(range) > 0.9 ? 48 : 14
-bvs vs 0 v = 0.82 - 0.001*(temper - 35) + supplygain*(v(vdd) - 1.8)
-btap vtap 0 v = 0.8122 + 0.000508*v(code)
+bvs vs 0 v = 0.82 + vsoffset - 0.001*(temper - 35) + supplygain*(v(vdd) - 1.8)
+btap vtap 0 v = 0.8122 + tapstep*v(code) + tapbow*v(code)*(31 - v(code))
 bfb fb 0 v = v(vs)
 bout vout 0 v = v(gain)*v(vs) - (v(gain) - 1)*v(vtap)
 rsupply vdd 0 36k

@@ -1,7 +1,10 @@
 startup stand-in: the output follows iref through a 20 us rc, with the die at 70 c
 .param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0 heldextra=0 icscale=1
+.param lateextra=0 rampextra=0
 .temp 70
-* heldextra lengthens the time constant of the off-state run alone, icscale spoils its initial state
+* heldextra lengthens the time constant of the off-state runs alone, lateextra that of the late-iref
+* runs and rampextra that of the ramps; icscale spoils the off state's initial state
+* the start-up switch gate reads 1 mv/c
 .subckt standin_open in out x
 rmirror g 0 1meg
 cmirror g 0 1p
@@ -11,7 +14,8 @@ rvs vsdrive vs 1k
 cvs vs 0 1p
 bdrive drive 0 v = v(vs)
 rout drive out 20k
-cout out 0 {(tau + held*heldextra)/20k}
+cout out 0 {(tau + held*heldextra + (delay > 0 ? lateextra : 0) + (held + delay > 0 ? 0 : rampextra))/20k}
+bsd sd 0 v = 0.001*temper
 .ends standin_open
 .subckt standin in out
 xchannel in out x standin_open
