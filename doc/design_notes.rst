@@ -317,10 +317,10 @@ Lengths come from a floorplan in which each block's outline follows from its dev
      - devices
      - outline (um)
    * - core
-     - drawn, 19,202 um2
-     - 114 by 168
+     - drawn, 25,841 um2
+     - 145 by 178
    * - op-amp
-     - 2,378 um2 of gates and resistor, with 2,048 um2 of MIM above them
+     - 2,378 um2 of gates and resistor, with 2,048 um2 of MIM beside them, since capm.10 keeps a MIM off gates and first metal
      - 80 by 80
    * - trim string
      - 4,649 um2 of res_high_po in 185 units
