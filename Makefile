@@ -78,9 +78,15 @@ skew: decoder layout
 test:
 	cd tests && $(PYTHON) -m pytest -q
 
-# every configuration runs even when one fails, so a failing channel never hides the core's verdict
+# every configuration runs even when one fails, so a failing channel never hides the core's verdict;
+# they run side by side, because the channel's planted faults keep one core busy for many minutes
 signoff: decoder model layout
-	@status=0; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); signoff run $$config > build/logs/signoff_$$name.log 2>&1 & \
+	  echo "$$! $$config"; done > build/logs/signoff_jobs; \
+	while read pid config; do wait $$pid || status=1; done < build/logs/signoff_jobs; \
+	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: decoder model layout test capm_rule signoff
 

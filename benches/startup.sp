@@ -63,7 +63,8 @@ while index < 8
   let supplyvalue = cornervdd
   let currentvalue = 2e-6
   let delayvalue = 0
-  let stop = 300e-6
+  * every run stops 230 us after iref arrives, so an output that never settles reads past the 200 us limit
+  let stop = 230e-6
   let heldvalue = 0
   let rampvalue = 1
   if index = 0
@@ -74,7 +75,7 @@ while index < 8
   end
   if index = 3
     let delayvalue = 100e-6
-    let stop = 400e-6
+    let stop = 330e-6
   end
   if index = 4
     let currentvalue = 0
@@ -84,17 +85,15 @@ while index < 8
     let rampvalue = 0
   end
 
-  * range 0 settles within 50 us, so its added runs stop 250 us after iref, still past the 200 us limit
   if index = 6
     let rangepin = 0
     let delayvalue = 100e-6
-    let stop = 350e-6
+    let stop = 330e-6
   end
   if index = 7
     let rangepin = 0
     let heldvalue = 1
     let rampvalue = 0
-    let stop = 250e-6
   end
   alterparam rng = $&rangepin
   alterparam supply = $&supplyvalue
@@ -132,9 +131,9 @@ while index < 8
   option temp = $&dietemp
   save vsample xdut.xchannel.vs xdut.x xdut.xchannel.g
   if heldvalue > 0.5
-    tran 0.2u $&stop 0 0.5u
+    tran 0.2u $&stop 0 1u
   else
-    tran 0.2u $&stop 0 0.5u uic
+    tran 0.2u $&stop 0 1u uic
   end
 
   * records for the datasheet's start-up plot

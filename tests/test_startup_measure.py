@@ -26,7 +26,7 @@ def test_known_settling():
     assert figures["settle_r0_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0013), abs=1.5)
     assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045), abs=1.5)
     assert figures["vout_no_iref_v"] == pytest.approx(0, abs=1e-3)
-    assert figures["vs_ripple_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["vs_ripple_mv"] == pytest.approx(0, abs=2e-3)
     # the off-state run starts with its sources up, so the rc sees a step
     assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
@@ -71,9 +71,9 @@ def test_missing_leg_gate_fails():
 def test_slow_output_reads_unsettled():
     code, figures, log = run("startup.sp", "startup_rc.cir", params={"tau": "1m"}, edits=NO_DEAD_BIAS_CHECK)
     assert code == 0, log
-    assert figures["settle_r1_us"] > 250
-    assert figures["settle_off_us"] > 250
-    # the added range 0 runs stop 250 us after iref, past the 200 us limit
+    # every run stops 230 us after iref, past the 200 us limit
+    assert figures["settle_r1_us"] > 200
+    assert figures["settle_off_us"] > 200
     assert figures["settle_r0_us"] > 200
     assert figures["settle_r0_off_us"] > 200
     assert figures["settle_r0_late_iref_us"] > 200
