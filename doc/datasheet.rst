@@ -41,7 +41,7 @@ Pins
      -
    * - iref
      - input
-     - 2 uA reference current into the pin
+     - 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance
      - vout goes to the top rail, above the output window
    * - trim0 to trim4
      - input

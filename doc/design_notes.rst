@@ -280,13 +280,65 @@ Layout of the core
 - The 70 um by 70 um MIM capacitor at x sits beside the M1/M2 array, below the mirror array. Its bottom plate (met3) goes to vdd and its top plate through via3 to met4.
 - Wiring is straight: met1 verticals, met2 tracks and one met1 spine a net. The start-up leg reaches x through one jumper, which the planted start-up fault removes.
 
-The SKY130 periphery rules forbid capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10), so nothing below met2 is drawn under the capacitor. Signoff's DRC does not carry this rule. ``make capm_rule``, which ``make check`` runs before the sign-off, takes the capm.10 lines and the layer definitions they need from the kit's older deck (``sky130A.lydrc``), runs them on the core's GDS in KLayout and fails on any error. The same deck's front-end group also reports licon.12 on the 7 um and 8 um series stacks and on the four 8 um iref capacitors, which the periphery rules mark as a guideline that DRC does not check.
+The SKY130 periphery rules forbid capm that straddles nwell, diff, tap, poly, li1 or met1 (capm.10), so nothing below met2 is drawn under the capacitor. Signoff's DRC does not carry this rule. ``make capm_rule``, which ``make check`` runs before the sign-off, takes the capm.10 lines and the layer definitions they need from the kit's older deck (``sky130A.lydrc``), runs them on the core's GDS in KLayout and fails on any error. The same deck's front-end group also reports licon.12 on the 7 um and 8 um series stacks and on the four 8 um iref capacitors, which the periphery rules mark as a guideline that DRC does not check. The stacks keep their uncontacted diffusion, because the inner nodes of a series stack join two gates and connect to nothing else, so a contact there would carry no current and would only lengthen every stack by a contacted gap.
 
 Every port (vdd, vss, iref, vs, vbn, x, xf, g, sd, iref_gate) is labelled on metal in the top cell. ``signoff run signoff/thermo_core.toml`` finds no error in Magic's full rules or the kit's KLayout deck, matches in netgen (251 devices), extracts 2,594 fF of wiring capacitance, and gives a follower-loop margin of 73.9, 74.8 and 74.8 degrees at tt, ss_cold and ff_hot on the extraction with the op-amp's input pair as the load. The core measures 25,841 um2 (thermo_core.area_um2, the same run). It measured 19,202 um2 while the capacitor lay over the mirror array, which capm.10 does not allow. The mirror array, the capacitor and the M1/M2 array take most of it. ``make capm_rule`` finds no capm.10 error. The planted fault that leaves the lvt implant off M1 fails LVS.
 
 .. figure:: thermo_core_layout.png
 
    The drawn core (``make layout_png``, drawn with KLayout from the GDS of ``make layout``).
+
+Repairs of the drawn channel
+----------------------------
+
+Iref loop
+   The iref node, MH and MR0 to MR3 form a loop whose dominant pole sat at the iref node's 25 fF, so the bare core had 2.6 degrees of margin (probe on the schematic core at tt, crossing near 32 MHz, against the vbn pole near 3 MHz). Four nfet_01v8 8/8 gates on iref (MC0 to MC3, about 2 pF, 256 um2 of gate and no current) move the crossing to about 1.3 MHz. The loop bench breaks the loop at the core's iref_gate pin, which the thermo_channel wrapper joins to iref, and gives 64.6 to 65.0 degrees with no source capacitance and 85.3 to 85.4 degrees with 10 pF (schematic core, ``signoff sim`` of the loop bench at tt, ss_cold and ff_hot). The bare core alone reads 78 degrees, because the op-amp's 17 vbn gates lower the vbn pole. Source capacitance only adds to the dominant pole, so the datasheet allows 0 to 10 pF and the bench measures both ends. More helper current was not used, since the vbn pole would have to rise about tenfold.
+
+Follower capacitor and supply ripple
+   The reading must not follow supply ripple, because the converter samples vout at one instant. The row supply_ripple (at most 0.02 C of reading per mV of ripple from 10 Hz to 10 MHz) is the project's own. The ripple bench trims at 37 C and sweeps vdd to vout in range 0 at 0, 37 and 70 C and in range 1 at 25, 37 and 45 C. Range 0 at 70 C was the worst case at every corner with attempt 3 (R6-1). Three attempts were recorded:
+
+   1. The follower capacitor returned to vdd, so that x and the mirror gate follow the supply above the follower loop's bandwidth: 0.094 to 0.096 C/mV in range 0 and 0.029 to 0.033 C/mV in range 1 at the three corners (extracted core, op-amp unchanged), against 0.25 C/mV before. The op-amp's own coupling then dominated, since its Miller capacitor tied out to node first, which follows vdd through the PMOS load.
+   2. Cascode compensation: each side of the input pair feeds its load through a 4/1.5 lvt cascode, and the Miller capacitor returns to the first-side cascode's source. Without damping the supply gain of the op-amp peaked at -12.7 dB near 3 MHz at ss_cold, since the cascode carries 1 uA and its loop has a lightly damped pole pair, and wider cascodes made it worse (-5.6 dB). About 1 pF from first to vdd brought the peak to -21 dB. Range 0 still read 0.025 to 0.036 C/mV (schematic, 37 C), because the core's own Vs ripple (about -28 dB at 100 kHz, rising 20 dB a decade) is amplified by range 0's gain of 13.4 out to its 65 kHz bandwidth.
+   3. An RC filter between Vs and the op-amp's signal input (about 0.6 MOhm of res_high_po and 11 pF of lvt gate, near 25 kHz), outside the feedback loop, so phase margin and bandwidth are unchanged. A first filter of 0.8 MOhm and 8.5 pF met the row too, and was changed to the lower resistance to cut its noise. The cascode bias stack's noise reached the output above the loop's bandwidth, so its gates carry about 3.4 pF. Figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt 3, schematic blocks
+        - tt
+        - ss_cold
+        - ff_hot
+      * - supply ripple, range 0 / range 1, schematic core (C/mV)
+        - 0.0117 / 0.0062
+        - 0.0155 / 0.0083
+        - 0.0093 / 0.0049
+      * - supply ripple, range 0 / range 1, extracted core (C/mV)
+        - 0.0129 / 0.0068
+        - 0.0168 / 0.0090
+        - 0.0104 / 0.0055
+      * - op-amp loop margin, range 0 / range 1 (deg)
+        - 69.5 / 82.9
+        - 69.8 / 83.1
+        - 69.4 / 82.6
+      * - op-amp supply gain alone, worst from 10 Hz to 10 MHz
+        - -33.5 dB
+        - -30.3 dB
+        - -33.0 dB
+      * - op-amp offset sigma, 30 seeds
+        - 0.433 mV
+        - 0.436 mV
+        - 0.479 mV
+      * - settling after power-up, range 0 / range 1
+        - 85.3 / 99.2 us
+        - 93.6 / 110.2 us
+        - 78.3 / 88.4 us
+
+   Attempt 3 is not landed. In the first CI run with it, the channel's DC sweeps fell back to gmin stepping at nearly every point (321 times in one span run) and the span bench ran for over 26 minutes a corner, which CI's time cannot hold. The landed op-amp is the one before these attempts, with the follower capacitor on vdd (attempt 1), so supply_ripple stays pending at 0.096 C/mV. The figures of attempt 3 are kept here for the next design step, whose first task is the cause of the slow DC convergence.
+
+   The cost of attempt 3 was settling. The filter must settle the whole power-up step to about 0.1 mV, about nine time constants, so range 0 takes about twice as long after power-up and range 1 about 25 to 35 us more, still inside 200 us. Range-1 output noise on the 2 pF rises from 1.02 to 1.17 mV rms at tt (about 0.026 C rms). The swing margin at ss_cold rose from 0.087 to 0.170 V, channel power from 53.2 to 54.0 uW at tt, and the op-amp grew from about 70 to 108 devices (about 1,700 um2 of gate capacitance, 500 um2 of MIM and 230 um2 of resistor). The runs are ``signoff sim`` of the ripple, loop, span, power and startup benches and of ``benches/blocks/amp.toml`` (amp_ripple, amp_offset with 30 seeds, amp_dc) at each corner. A cure in the core itself (a Vs that rejects the supply beyond 100 kHz) was not tried.
+
+Coverage
+   The loop bench measures range 0 at the corner's own temperature and range 1 at 25 and 45 C at the trim code, and each row keeps the lower margin. The start-up bench runs its off-state and late-iref cases in range 0 at the corner's temperature as well as in range 1 at 37 C, and prints the leg's gate at 70 C (13.7 to 21.5 mV). Every start-up run stops 230 us after iref arrives, which still reads an output that never settles as past the 200 us limit. The untrimmed bench interpolates each seed's code between the two adjacent codes either side of its target, found from codes 15 and 16 by at most four jumps along the local line, and stops when an end code that it uses reads outside 0.25 V to vdd - 0.27 V. The skew record keeps the old deck (``benches/blocks/skew_untrimmed.sp``), because drift moves the needed code past either end and the record reads it from the end that stays inside the window.
 
 Estimated wire loads
 --------------------
@@ -828,4 +880,13 @@ Command benches that did not read the netlist
 
 Logic bench and the decoder's wire loads
    Once the decoder netlist carried its estimated wire loads, the logic bench's reader refused the capacitor lines as devices that are no cell instance, and 13 tests failed. A capacitor from a net to vss is now passed over as carrying no logic; a capacitor between two signals still fails.
+
+Iref loop probe without the op-amp
+   The first probe of the iref loop ran the core alone and read 78 degrees at 0 pF. The channel's loop bench reads 65 degrees, because the op-amp's tail, sink and sense gates load vbn. The margin is taken from the channel bench only.
+
+Ripple bench at 37 C only
+   The first ripple bench read both ranges at 37 C, but range 0 at 70 C reads about 25 % more (0.0155 against 0.0124 C/mV at ss_cold on the schematic, R6-1). The bench now reads both ends of each range.
+
+Start-up bench time
+   The added range-0 cases brought the start-up bench to about 320 s a corner on the extracted core, and the planted start-up fault runs it at three corners one after another. Every run now stops 230 us after iref with a 1 us largest step (260 s at tt, figures within 0.05 us), and the two sign-off configurations run side by side.
 

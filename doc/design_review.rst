@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). The last column names the test or run that shows the fault is gone.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). The last column names the test or run that shows the fault is gone.
 
 .. list-table::
    :header-rows: 1
@@ -167,4 +167,38 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - minor
      - None. Vs moves by 27 to 61 uV between 1.62 and 1.98 V at those corners, so the cascode's loss of gain costs no row.
      - supply bench at every corner (supply_shift 0.04 C or less)
-
+   * - R5-1
+     - The iref node, MH and MR0 to MR3 form a loop with about 10 degrees of margin (3 degrees on the bare core). A 5 % step of iref at tt rang at vbn with a 78 % first overshoot, and no bench broke the loop.
+     - serious
+     - About 2 pF of nfet_01v8 gate on iref (MC0 to MC3), and MH's gate brought out as the core pin iref_gate, which the thermo_channel wrapper joins to iref. The datasheet allows 0 to 10 pF of source capacitance on iref.
+     - loop bench at every corner with 0 and 10 pF on iref, row phase_margin_bias (at least 55 degrees) on the extracted core
+   * - R5-2
+     - The follower MIM lay over the mirror array with nwell, diff, poly, li1 and met1 edges under it, 489 capm.10 errors in the kit's older deck, a rule that the sign-off's DRC does not carry.
+     - serious
+     - The MIM sits beside the M1/M2 array over a region with nothing below met2. The stacks keep their uncontacted diffusion, since licon.12 is a guideline that DRC does not check (design notes). The capm.10 lines of the kit's older deck stand in for the missing rule, listed as a tool row in the pending list.
+     - make capm_rule in make check (0 errors); drc, lvs and pex of signoff/thermo_core.toml
+   * - R5-3
+     - Every loop was measured at 37 C, so range 0 was never measured at 0 or 70 C, nor range 1 at 25 or 45 C.
+     - minor
+     - Range 0 at the corner's temperature, range 1 at 25 and 45 C, both at the trim code, the lower margin kept.
+     - loop bench, phase_margin_r0 and phase_margin_r1 at every corner
+   * - R5-4
+     - The held off-state and late-iref start-up cases ran only in range 1 at 37 C.
+     - minor
+     - Both cases also run in range 0 at the corner's temperature, and the leg's gate is printed at 70 C.
+     - startup bench, startup_r0 and startup_r1 at every corner; the start-up fault
+   * - R5-5
+     - trim_cover read each seed's code from a line through codes 0 and 31, so a compressed or clipped end would go unnoticed.
+     - minor
+     - Each seed's code is interpolated between the two adjacent codes either side of its target, and the bench stops when an end code that it uses reads outside 0.25 V to vdd - 0.27 V.
+     - untrimmed bench, trim_cover and mismatch_sigma with 30 seeds at every corner; tests of the bench on stand-ins
+   * - R5-6
+     - Supply ripple reached vout amplified, +10 dB near 80 kHz in range 0 (0.25 C per mV), through the follower capacitor on vss and the op-amp's Miller capacitor.
+     - serious
+     - The follower capacitor returns to vdd. An op-amp with cascode compensation and an RC filter before its signal input met the row but made CI's DC sweeps too slow and was not landed, so the row stays pending at 0.096 C/mV (three recorded attempts in the design notes).
+     - ripple bench at every corner, row supply_ripple (at most 0.02 C/mV), range 0 at 0, 37 and 70 C and range 1 at 25, 37 and 45 C
+   * - R6-1
+     - The ripple bench read both ranges at 37 C only, while range 0 at 70 C reads about 25 % more at every corner (0.0155 against 0.0124 C/mV at ss_cold, schematic).
+     - minor
+     - The bench reads range 0 at 0, 37 and 70 C and range 1 at 25, 37 and 45 C and keeps the worst.
+     - ripple bench at every corner; tests of its worst pick in both orders

@@ -61,7 +61,7 @@ The kit's models carry no drift of the lvt threshold against the standard one, w
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | |
 | vref | input | 1.2 V reference, about 10 uA into the string | |
-| iref | input | 2 uA reference current into the pin | with iref missing, vout goes to the top rail (1.6 V or more) |
+| iref | input | 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance | with iref missing, vout goes to the top rail (1.6 V or more) |
 | trim0 to trim4 | input | CMOS levels, static | code 16 (trim4 high, the others low) |
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
 | vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
@@ -75,7 +75,7 @@ The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both 
 The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, pytest and gdstk, and the installed sign-off command `signoff`. The sign-off command is the project's sign-off. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means every failing item is on the pending list.
 
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
-    make check        # the test command: build the decoder netlist and the core layout, run the tests, check capm.10 on the core, then signoff run on every configuration
+    make check        # the test command: build the decoder netlist and the core layout, run the tests, check capm.10 on the core, then signoff run on every configuration, side by side
 
 `make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 1048 s` (about 17 minutes). Most of it is the channel's sign-off run (641 s for its rows and 390 s for its three planted faults, which run one after another).
 
