@@ -95,7 +95,7 @@ The same code serves range 0, since both lines share the tap. With the code writ
 Electrical characteristics
 --------------------------
 
-Every figure below names its run and its source. The runs are:
+Every figure below names its run and its source. The rows changed by the repairs of the drawn channel (trim cover, mismatch sigma, phase margins, start-up, the iref loop and supply ripple) have newer figures in the README, from the CI run of commit 62ac32d. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +322,7 @@ The devices are silent in a transient run and ngspice has no periodic noise anal
 Area and power
 --------------
 
-The drawn core measures 19,202 um2 (thermo_core.area_um2, run C, from the layout). The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 53.2 uW (run S, power bench): 39.1 uW from the supply, 11.8 uW from vref and 2.3 uW from iref.
+The drawn core measures 25,841 um2 (thermo_core.area_um2, ``signoff run signoff/thermo_core.toml`` in the CI run of commit 62ac32d, from the layout), with the follower capacitor beside the arrays for capm.10. The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 53.2 uW (run S, power bench): 39.1 uW from the supply, 11.8 uW from vref and 2.3 uW from iref.
 
 Curves
 ------

@@ -333,7 +333,7 @@ Follower capacitor and supply ripple
         - 93.6 / 110.2 us
         - 78.3 / 88.4 us
 
-   Attempt 3 is not landed. In the first CI run with it, the channel's DC sweeps fell back to gmin stepping at nearly every point (321 times in one span run) and the span bench ran for over 26 minutes a corner, which CI's time cannot hold. The landed op-amp is the one before these attempts, with the follower capacitor on vdd (attempt 1), so supply_ripple stays pending at 0.096 C/mV. The figures of attempt 3 are kept here for the next design step, whose first task is the cause of the slow DC convergence.
+   Attempt 3 is not landed. In the first CI run with it, the channel's DC sweeps fell back to gmin stepping at nearly every point (321 times in one span run) and the span bench ran for over 26 minutes a corner, which CI's time cannot hold. The next CI run, with the landed op-amp, still took about 9 minutes a corner for the span bench and 41 minutes in all, so the slow DC convergence is not the op-amp's alone. The landed op-amp is the one before these attempts, with the follower capacitor on vdd (attempt 1), so supply_ripple stays pending at 0.096 C/mV. The figures of attempt 3 are kept here for the next design step, whose first task is the cause of the slow DC convergence.
 
    The cost of attempt 3 was settling. The filter must settle the whole power-up step to about 0.1 mV, about nine time constants, so range 0 takes about twice as long after power-up and range 1 about 25 to 35 us more, still inside 200 us. Range-1 output noise on the 2 pF rises from 1.02 to 1.17 mV rms at tt (about 0.026 C rms). The swing margin at ss_cold rose from 0.087 to 0.170 V, channel power from 53.2 to 54.0 uW at tt, and the op-amp grew from about 70 to 108 devices (about 1,700 um2 of gate capacitance, 500 um2 of MIM and 230 um2 of resistor). The runs are ``signoff sim`` of the ripple, loop, span, power and startup benches and of ``benches/blocks/amp.toml`` (amp_ripple, amp_offset with 30 seeds, amp_dc) at each corner. A cure in the core itself (a Vs that rejects the supply beyond 100 kHz) was not tried.
 

@@ -11,7 +11,7 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7088bc4, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` and `signoff run signoff/thermo_core.toml`, both SIGNOFF PASS. The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures both loops at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 62ac32d, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` (SIGNOFF OPEN, 23 of 24 rows met, the supply-ripple row of the project's own on the pending list) and `signoff run signoff/thermo_core.toml` (SIGNOFF PASS). The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures range 0 at the corner's temperature, range 1 at 25 and 45 C at the trim code and the follower loop at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window, and range 0 at the corner's temperature. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -19,18 +19,18 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 70
 | range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.140 C | 0.404 C | 0.363 C |
 | largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.549 C | 0.543 C | 0.559 C |
 | error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.245 C | 0.318 C | 0.334 C |
-| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 8.8 to 21.6 | 8.9 to 22.2 | 6.8 to 19.0 |
-| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.16 C | 1.20 C | 1.13 C |
+| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 10.1 to 20.0 | 10.1 to 20.8 | 8.1 to 17.5 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.91 C | 0.96 C | 0.87 C |
 | output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.033 C | 0.037 C | 0.030 C |
 | output span, range 0 (span) | at least 0.8 V | 0.912 V | 0.946 V | 0.888 V |
 | output span, range 1 (span) | at least 0.8 V | 0.889 V | 0.915 V | 0.870 V |
 | end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.106 V | 0.087 V | 0.127 V |
-| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 70.4 deg | 68.6 deg |
-| phase margin in range 1, the same (loop) | 55 deg | 75.8 deg | 80.2 deg | 71.1 deg |
-| op-amp loop alone, range 0 and range 1 (loop) | | 69.5 and 84.4 deg | 70.4 and 84.6 deg | 68.6 and 84.0 deg |
-| follower loop alone (loop) | | 75.8 deg | 80.2 deg | 71.1 deg |
-| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 32.1 us | 30.5 us | 32.3 us |
-| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 70.3 us | 80.2 us | 61.6 us |
+| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 70.5 deg | 68.9 deg |
+| phase margin in range 1, the same (loop) | 55 deg | 75.8 deg | 80.2 deg | 71.2 deg |
+| phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (loop, phase_margin_bias, own row) | 55 deg | 64.6 deg | 64.3 deg | 64.3 deg |
+| reading change per mV of supply ripple, 10 Hz to 10 MHz, both ranges (ripple, supply_ripple, own row, pending) | 0.02 C/mV | 0.096 C/mV | 0.097 C/mV | 0.096 C/mV |
+| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 41.9 us | 46.3 us | 41.8 us |
+| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 75.4 us | 85.3 us | 65.7 us |
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.977 V |
 | power from the supply and both references (power) | 80 uW at tt | 53.2 uW | | |
 | Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.135 C | 0.144 C | 0.134 C |
@@ -41,7 +41,7 @@ The range-1 start-up row takes the worst of four cases: the ramp at the corner's
 
 The model (model/thermo_channel.va, OpenVAF) is fitted at each corner by the model bench from block runs at that corner: the core alone, the unloaded string and the gain stage of each range with the string attached. It is then swept against the transistor channel over both ranges at the trim code and 8 codes either side. The decoder's testbench walks all 64 input vectors through a model of the tap and range switches, and its reset test drives every vector from unknown inputs, on the RTL and on the synthesised gate netlist.
 
-The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches (247 devices), and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 19,202 um2 (thermo_core.area_um2). doc/thermo_core_layout.png shows it.
+The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches (251 devices), and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 25,841 um2 (thermo_core.area_um2), with the follower capacitor beside the arrays. doc/thermo_core_layout.png shows it.
 
 | planted fault | what it does | caught by |
 |---|---|---|
@@ -52,7 +52,7 @@ The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC an
 
 The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
-`signoff/pending` lists no open row.
+`signoff/pending` lists three rows. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). supply_ripple misses its 0.02 C/mV by about five times in range 0. An op-amp with cascode compensation and an RC filter before its input met it (0.0168 C/mV worst on the extracted core) but was not landed, because its channel DC sweeps were too slow for CI (design notes, repairs of the drawn channel). CI's own time is the third row.
 
 ## Pins
 
@@ -77,7 +77,7 @@ The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilo
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist and the core layout, run the tests, check capm.10 on the core, then signoff run on every configuration, side by side
 
-`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone with an empty HOME and 8 cores printed `ci time: 1048 s` (about 17 minutes). Most of it is the channel's sign-off run (641 s for its rows and 390 s for its three planted faults, which run one after another).
+`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone of commit 62ac32d with an empty HOME and 8 cores printed `ci time: 2488 s` (about 41 minutes) and used 13,893 s of user time (232 CPU-minutes, `/usr/bin/time -v`). The channel's rows took 1,732 s and its three planted faults 732 s, run side by side. This is over the 30 minutes on 8 cores and 180 CPU-minutes that CI is kept to, and a 2-core machine would need close to its 120-minute limit. The channel's DC sweeps (span and model benches) fall back to gmin stepping at nearly every point and took about 9 minutes a corner in this run. The cause was not found in this session, and the item stands in signoff/pending.
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
