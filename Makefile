@@ -79,7 +79,7 @@ test:
 	cd tests && $(PYTHON) -m pytest -q
 
 # every configuration runs even when one fails, so a failing channel never hides the core's verdict;
-# they run side by side, because the channel's planted faults keep one core busy for many minutes
+# they run side by side, so the core's short run finishes inside the channel's
 signoff: decoder model layout
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); signoff run $$config > build/logs/signoff_$$name.log 2>&1 & \

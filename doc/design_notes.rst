@@ -888,5 +888,5 @@ Ripple bench at 37 C only
    The first ripple bench read both ranges at 37 C, but range 0 at 70 C reads about 25 % more (0.0155 against 0.0124 C/mV at ss_cold on the schematic, R6-1). The bench now reads both ends of each range.
 
 Start-up bench time
-   The added range-0 cases brought the start-up bench to about 320 s a corner on the extracted core, and the planted start-up fault runs it at three corners one after another. Every run now stops 230 us after iref with a 1 us largest step (260 s at tt, figures within 0.05 us), and the two sign-off configurations run side by side.
+   The added range-0 cases brought the start-up bench to about 320 s a corner on the extracted core, and the planted start-up fault runs it again at every corner. Every run now stops 230 us after iref with a 1 us largest step (260 s at tt, figures within 0.05 us), and the two sign-off configurations run side by side. In the CI run of 62ac32d the three faults took 732 s, running side by side.
 
