@@ -1,5 +1,27 @@
 .subckt opamp vdd vss inp inn out vbn
 
+* input filter, about 0.6 MOhm and 11 pF (near 25 kHz)
+* the cell's supply ripple peaks near the range-0 loop bandwidth; the filter takes it off the signal input
+* no dc current flows, so the filter adds no offset; the hold gates sit in inversion at vs
+* three long units, not fifteen short ones: every internal node of the chain takes its own gmin shunt
+* in the operating-point search, and fifteen of them nearly doubled its iterations
+Xfilter1 inp filter_1 vss sky130_fd_pr__res_high_po w=0.35 l=216
+Xfilter2 filter_1 filter_2 vss sky130_fd_pr__res_high_po w=0.35 l=216
+Xfilter3 filter_2 filtered vss sky130_fd_pr__res_high_po w=0.35 l=216
+Xhold1 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold2 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold3 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold4 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold5 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold6 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold7 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold8 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold9 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold10 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold11 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold12 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhold13 vss filtered vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * tail, four vbn units (2 uA)
 * vbn unit, low vdsat so the tail stays saturated with inp at 0.75 V
 Xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -8,30 +30,35 @@ Xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 Xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, twelve units a side (360 um2), bin nlowvt 10 (w 5-7, l 4-8)
-Xinp1 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp2 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp3 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp4 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp5 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp6 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp7 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp8 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp9 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp10 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp11 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinp12 first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn1 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn2 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn3 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn4 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn5 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn6 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn7 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn8 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn9 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn10 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn11 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinn12 diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp1 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp2 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp3 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp4 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp5 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp6 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp7 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp8 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp9 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp10 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp11 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinp12 pair_first filtered tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn1 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn2 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn3 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn4 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn5 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn6 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn7 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn8 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn9 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn10 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn11 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinn12 pair_diode inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* cascodes, one 4/1.5 unit a side, bin nlowvt 20 (w 3-5, l 1-2)
+* small, so little of first's capacitance goes to vss; the pair drains sit near 0.5 V
+Xcasf first cascode pair_first vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcasd diode cascode pair_diode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load, three stacks of two a side (612 um2), bin plowvt 8 (w 5-7, l 8-20.2)
 * stacked to a low gm/id so the load adds little to the input-referred offset
@@ -68,11 +95,30 @@ Xsink10 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 Xsink11 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsink12 out vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* miller compensation
-* nulling resistor about 40 kOhm, above 1/gm of the second stage to put the zero in the left half plane
-Xnull first miller vss sky130_fd_pr__res_high_po w=1 l=122
-Xmiller1 miller out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-Xmiller2 miller out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* cascode bias, about 0.25 uA a branch
+* two vbn units in series set the current
+Xcbsink1 bias_mirror vbn bias_sink vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcbsink2 bias_sink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcbdiode bias_mirror bias_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcbsource cascode bias_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a cascode replica on a vbn unit keeps first at least 0.18 V above the pair drains at ss_cold
+Xcbreplica cascode cascode bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcbfoot bias_foot bias_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 3.4 pF on the cascode gates
+* out follows the cascode sources above the loop bandwidth, so the stack's noise must be filtered here
+Xquiet1 vss cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xquiet2 vss cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xquiet3 vss cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xquiet4 vss cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode compensation, about 4 pF into the source of the first-side cascode
+* the current returns to first through the cascode, so out no longer follows vdd through the capacitor above the loop bandwidth
+Xmiller1 pair_first out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xmiller2 pair_first out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* about 1 pF from first to vdd
+* damps the pole pair of the cascode loop near 3 MHz, where the supply gain peaked at -12.7 dB at ss_cold without it
+Xdamp first vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * bias loss pull-up
 * a missing vbn lets the stack pull sense high, which turns on the pull and drives out to vdd
@@ -90,13 +136,21 @@ Xpull first sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 
 * estimated wire loads
 cwire_inp inp vss 3.39f
+cwire_filtered filtered vss 3.39f
+cwire_filter_1 filter_1 vss 1.69f
+cwire_filter_2 filter_2 vss 1.69f
 cwire_inn inn vss 3.39f
 cwire_tail tail vss 3.39f
-cwire_miller miller vss 3.39f
+cwire_pair_first pair_first vss 3.39f
+cwire_pair_diode pair_diode vss 3.39f
+cwire_cascode cascode vss 3.39f
 cwire_diode diode vss 6.78f
 cwire_first first vss 6.78f
 cwire_out out vss 6.78f
 cwire_vbn vbn vss 6.78f
 cwire_sense sense vss 1.69f
+cwire_bias_mirror bias_mirror vss 1.69f
+cwire_bias_sink bias_sink vss 1.69f
+cwire_bias_foot bias_foot vss 1.69f
 
 .ends opamp

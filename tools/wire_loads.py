@@ -53,11 +53,15 @@ GROUPS = {
 }
 
 HAND_WRITTEN = {
-    "opamp": [
-        ("inp", "opamp_array"), ("inn", "opamp_array"), ("tail", "opamp_array"),
-        ("miller", "opamp_array"), ("diode", "opamp_wide"), ("first", "opamp_wide"),
-        ("out", "opamp_wide"), ("vbn", "opamp_wide"), ("sense", "opamp_local"),
-    ],
+    "opamp": (
+        [("inp", "opamp_array"), ("filtered", "opamp_array")]
+        + [(f"filter_{index}", "opamp_local") for index in range(1, 3)]
+        + [("inn", "opamp_array"), ("tail", "opamp_array"), ("pair_first", "opamp_array"),
+           ("pair_diode", "opamp_array"), ("cascode", "opamp_array"), ("diode", "opamp_wide"),
+           ("first", "opamp_wide"), ("out", "opamp_wide"), ("vbn", "opamp_wide"),
+           ("sense", "opamp_local"), ("bias_mirror", "opamp_local"), ("bias_sink", "opamp_local"),
+           ("bias_foot", "opamp_local")]
+    ),
     "pin_pulls": [("pulldown_gate", "pull_gate")],
     "thermo_channel_open": (
         [(f"t{index}", "tap_line") for index in range(32)]
