@@ -60,16 +60,16 @@ let above = 0
 * coarse search from the end codes
 alterparam window0 = 0
 reset
-dc temp 37 38 1
-let const.ends[0] = v(vsample)[0]
+dc temp 37 37 1
+let const.ends[0] = v(vsample)
 alterparam window0 = 31
 reset
-dc temp 37 38 1
-let const.ends[1] = v(vsample)[0]
-let tx = v(transfer_tx)[0]
-let vx = v(transfer_vx)[0]
-let s0 = v(transfer_s0)[0]
-let s1 = v(transfer_s1)[0]
+dc temp 37 37 1
+let const.ends[1] = v(vsample)
+let tx = v(transfer_tx)
+let vx = v(transfer_vx)
+let s0 = v(transfer_s0)
+let s1 = v(transfer_s1)
 let target = vx + s1*(37 - tx)
 let centre = floor(31*(const.ends[0] - target)/(const.ends[0] - const.ends[1]) + 0.5)
 if centre < 1

@@ -6,13 +6,14 @@ linearity: range 0 against its end-point line over 0 to 70 c
 
 .control
 set num_threads=1
-dc temp 0 70 2
+* every point is its own operating-point search, so the sweep takes 5 c steps
+dc temp 0 70 5
 
 * end-point line
 let npoints = length(v(vout))
 let vcold = v(vout)[0]
 let vhot = v(vout)[npoints - 1]
-let temps = 2*vector(npoints)
+let temps = 5*vector(npoints)
 let line = vcold + (vhot - vcold)*(temps - temps[0])/(temps[npoints - 1] - temps[0])
 let inl = vecmax(abs(v(vout) - line))*70/abs(vhot - vcold)
 let vs_min = vecmin(v(xdut.xchannel.vs))

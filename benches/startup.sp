@@ -49,6 +49,9 @@ let index = 0
 let heldvalue = 0
 let rampvalue = 1
 let settle = vector(8)*0
+let expects = vector(8)*0
+let bands = vector(8)*0
+let source = 0
 let final = vector(8)*0
 let ripple = vector(8)*0
 let leg_gate_70c = 0
@@ -111,16 +114,40 @@ while index < 8
     let dietemp = cornertemp
   end
 
-  * expected output from the operating point
-  alterparam ramp = 0
-  reset
-  option temp = $&dietemp
-  op
-  let expected = v(vsample)
-  let band = 0.1*abs(v(transfer_s1))
-  if rangepin = 0
-    let band = 0.1*abs(v(transfer_s0))
+  * expected output from the operating point, solved once for each range, supply and die temperature
+  * the late-iref and off-state runs share their range's first run, and iref absent needs none
+  let source = index
+  if index = 3
+    let source = 1
   end
+  if index = 5
+    let source = 1
+  end
+  if index = 6
+    let source = 0
+  end
+  if index = 7
+    let source = 0
+  end
+  if source < index
+    let expected = const.expects[source]
+    let band = const.bands[source]
+  end
+  if source = index
+    if index <> 4
+      alterparam ramp = 0
+      reset
+      option temp = $&dietemp
+      op
+      let expected = v(vsample)
+      let band = 0.1*abs(v(transfer_s1))
+      if rangepin = 0
+        let band = 0.1*abs(v(transfer_s0))
+      end
+    end
+  end
+  let const.expects[index] = expected
+  let const.bands[index] = band
 
   * ramps from all nodes at zero
   * the off state starts from an operating point that .ic holds with every source up, since

@@ -12,11 +12,11 @@ setplot const
 let driven = 0
 let all_open_c = 0
 
-* supply sweep nested in a one-step temperature sweep from 37 c
-dc vsupply 1.62 1.98 0.02 temp 37 38 1
+* supply sweep in five steps at 37 c; every point is its own operating-point search
+dc vsupply 1.62 1.98 0.09 temp 37 37 1
 let slope = v(transfer_s1)[0]
-let vo = v(vout)[0,18]
-let vsense = v(xdut.xchannel.vs)[0,18]
+let vo = v(vout)
+let vsense = v(xdut.xchannel.vs)
 let shift_c = (vecmax(vo) - vecmin(vo))/abs(slope)
 let vs_shift_mv = 1000*(vecmax(vsense) - vecmin(vsense))
 
@@ -31,19 +31,18 @@ echo "leg_gate_mv = $&leg_gate_mv"
 echo "shift_c = $&shift_c"
 echo "vs_shift_mv = $&vs_shift_mv"
 
-* open pins at 37 c against code 16 in range 0 driven; one-step sweeps read at their first point
-alterparam rng = 0
-reset
-dc temp 37 38 1
-let driven = v(vout)[0]
+* open pins at 37 c against code 16 in range 0 driven
+alter @erange[gain] = 0
+dc temp 37 37 1
+let driven = v(vout)
 alter rtrim0 = 1e12
 alter rtrim1 = 1e12
 alter rtrim2 = 1e12
 alter rtrim3 = 1e12
 alter rtrim4 = 1e12
 alter rrange = 1e12
-dc temp 37 38 1
-let all_open_c = abs(v(vout)[0] - driven)/abs(v(transfer_s0)[0])
+dc temp 37 37 1
+let all_open_c = abs(v(vout) - driven)/abs(v(transfer_s0))
 
 * trim4 alone open, the others driven
 alter rtrim0 = 1k
@@ -51,8 +50,8 @@ alter rtrim1 = 1k
 alter rtrim2 = 1k
 alter rtrim3 = 1k
 alter rrange = 1k
-dc temp 37 38 1
-let one_open_c = abs(v(vout)[0] - driven)/abs(v(transfer_s0)[0])
+dc temp 37 37 1
+let one_open_c = abs(v(vout) - driven)/abs(v(transfer_s0))
 let open_pin_c = all_open_c
 if one_open_c > open_pin_c
   let open_pin_c = one_open_c

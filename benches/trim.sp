@@ -1,5 +1,6 @@
 trim: range 1 trim codes at 37 c, best code, and the trimmed error over 25 to 45 c
-* every point is a one-step temperature sweep from 37 c, read at its first point
+* every point is a one-point temperature sweep at 37 c; codes are set through the drive gains,
+* so the circuit is parsed once
 .param code=16 rng=1
 .include benches/transfer.inc
 .include benches/drive.inc
@@ -21,17 +22,25 @@ let step_c = 0
 let step_min_c = 0
 let index = 0
 while index < 32
-  alterparam code = $&index
-  reset
-  dc temp 37 38 1
-  let const.vcode[index] = v(vout)[0]
+  let bit0 = index - 2*floor(index/2)
+  let bit1 = floor(index/2) - 2*floor(index/4)
+  let bit2 = floor(index/4) - 2*floor(index/8)
+  let bit3 = floor(index/8) - 2*floor(index/16)
+  let bit4 = floor(index/16) - 2*floor(index/32)
+  alter @etrim0[gain] = $&bit0
+  alter @etrim1[gain] = $&bit1
+  alter @etrim2[gain] = $&bit2
+  alter @etrim3[gain] = $&bit3
+  alter @etrim4[gain] = $&bit4
+  dc temp 37 37 1
+  let const.vcode[index] = v(vout)
   let index = index + 1
 end
-let tx = v(transfer_tx)[0]
-let vx = v(transfer_vx)[0]
-let slope = v(transfer_s1)[0]
+let tx = v(transfer_tx)
+let vx = v(transfer_vx)
+let slope = v(transfer_s1)
 * cell current as the mirror gate drive, about 1.2 to 1.45 V on and below 0.5 V off
-let cell_drive_v = v(vdd)[0] - v(xdut.xchannel.g)[0]
+let cell_drive_v = v(vdd) - v(xdut.xchannel.g)
 echo "cell_drive_v = $&cell_drive_v"
 
 * steps and monotonicity in degrees of the nominal line
@@ -51,15 +60,23 @@ while index < 32
   let index = index + 1
 end
 
-* trimmed error over the range
-alterparam code = $&best
-reset
-dc temp 25 45 1
+* trimmed error over the range, every 2.5 c
+let bit0 = best - 2*floor(best/2)
+let bit1 = floor(best/2) - 2*floor(best/4)
+let bit2 = floor(best/4) - 2*floor(best/8)
+let bit3 = floor(best/8) - 2*floor(best/16)
+let bit4 = floor(best/16) - 2*floor(best/32)
+alter @etrim0[gain] = $&bit0
+alter @etrim1[gain] = $&bit1
+alter @etrim2[gain] = $&bit2
+alter @etrim3[gain] = $&bit3
+alter @etrim4[gain] = $&bit4
+dc temp 25 45 2.5
 let reading = tx + (v(vout) - vx)/slope
-let error = reading - (25 + vector(21))
+let error = reading - (25 + 2.5*vector(9))
 let error_c = vecmax(abs(error))
 let error_cold_c = error[0]
-let error_hot_c = error[20]
+let error_hot_c = error[8]
 echo "step_c = $&step_c"
 echo "step_min_c = $&step_min_c"
 echo "best_code = $&best"

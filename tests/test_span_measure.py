@@ -15,6 +15,7 @@ def test_unclipped_stage():
     # limits are found on the sweep grid, so the margin reads low by up to one step (48 mV in range 1)
     assert 0 < figures["swing_margin_v"] < 0.06
     assert figures["tail_min_v"] == pytest.approx(0.3)
+    assert figures["cell_drive_v"] == pytest.approx(1.3)
 
 
 def test_clipped_end_gives_negative_margin():
@@ -34,3 +35,26 @@ def test_clipped_bottom_gives_negative_margin():
 def test_missing_tail_fails():
     code, figures, log = run("span.sp", "span_clipped.cir", edits=[("xdut.xchannel.xamp.tail", "xdut.xchannel.xamp.nothing")])
     assert code != 0 or "tail_min_v" not in figures, log
+
+
+def test_clipped_ends_walk_inward():
+    # both ends of both ranges sit outside a 0.5 to 1.2 V stage, so each walk turns back toward the middle
+    code, figures, log = run("span.sp", "span_clipped.cir", params={"top": 1.2, "bottom": 0.5})
+    assert code == 0, log
+    assert figures["r0_swing_top_v"] == pytest.approx(1.2, abs=0.03)
+    assert figures["r0_swing_bottom_v"] == pytest.approx(0.5, abs=0.03)
+    assert figures["r1_swing_top_v"] == pytest.approx(1.2, abs=0.05)
+    assert figures["swing_margin_v"] < -0.05
+    # far fewer operating points than the 66 and 61 of the whole sweep grids
+    assert figures["r0_points"] < 20 and figures["r1_points"] < 20
+
+
+def test_stage_that_never_clips_reads_the_grid_ends():
+    # the walks stride to the ends of the sweep grids, -30 to 100 C and 5 to 65 C
+    code, figures, log = run("span.sp", "span_clipped.cir", params={"top": 2.5, "bottom": -1})
+    assert code == 0, log
+    assert figures["r0_swing_top_v"] == pytest.approx(1.7326, abs=1e-3)
+    assert figures["r0_swing_bottom_v"] == pytest.approx(-0.0874, abs=1e-3)
+    assert figures["r1_swing_top_v"] == pytest.approx(2.2694, abs=1e-3)
+    assert figures["r1_swing_bottom_v"] == pytest.approx(-0.6106, abs=1e-3)
+    assert figures["r0_points"] < 20 and figures["r1_points"] < 20

@@ -31,6 +31,16 @@ def test_known_settling():
     assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0045), abs=1.5)
 
 
+def test_runs_that_share_an_operating_point_settle_to_their_own_range():
+    # range 1 ends 10 % higher than range 0, so a run read against the other range's output never settles
+    code, figures, log = run("startup.sp", "startup_rc.cir", params={"rangeshift": 0.1}, edits=NO_DEAD_BIAS_CHECK)
+    assert code == 0, log
+    assert figures["settle_late_iref_us"] == pytest.approx(settle_us(0.0045, final=1.1), abs=1.5)
+    assert figures["settle_off_us"] == pytest.approx(1e6*20e-6*math.log(1.1/0.0045), abs=1.5)
+    assert figures["settle_r0_late_iref_us"] == pytest.approx(settle_us(0.0013), abs=1.5)
+    assert figures["settle_r0_off_us"] == pytest.approx(1e6*20e-6*math.log(1/0.0013), abs=1.5)
+
+
 def test_slow_off_state_is_the_worst_range_1_case():
     # 40 us in the off-state run alone: its step settles after the ramps do
     code, figures, log = run("startup.sp", "startup_rc.cir", params={"heldextra": "20u"}, edits=NO_DEAD_BIAS_CHECK)
@@ -95,10 +105,11 @@ def test_range_1_runs_at_37_c_and_the_rest_at_the_corner():
     code, figures, log = run("startup.sp", "startup_rc.cir", edits=NO_DEAD_BIAS_CHECK + [(".control", ".control\noption temp=27")])
     assert code == 0, log
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
-    # the corner's operating point, then an operating point and a transient for each run:
-    # range 0, the range 1 ramps at both supplies, iref late, iref absent, the off state,
-    # range 0 with iref late and from the off state; last the leg gate's operating point at 70 C
-    assert temperatures == [27, 27, 27, 37, 37, 37, 37, 37, 37, 27, 27, 37, 37, 27, 27, 27, 27, 70]
+    # the corner's operating point, then for each run a transient, after an operating point where
+    # the run is the first of its range, supply and temperature: range 0, the range 1 ramps at both
+    # supplies, iref late, iref absent, the off state, range 0 with iref late and from the off state;
+    # last the leg gate's operating point at 70 C
+    assert temperatures == [27, 27, 27, 37, 37, 37, 37, 37, 27, 37, 27, 27, 70]
 
 
 def test_missing_net_stops_the_bench():

@@ -1,15 +1,15 @@
 startup stand-in: the output follows iref through a 20 us rc, with the die at 70 c
 .param code=16 rng=1 ramp=1 supply=1.8 current=2u delay=0 tau=20u held=0 heldextra=0 icscale=1
-.param lateextra=0 rampextra=0
+.param lateextra=0 rampextra=0 rangeshift=0
 .temp 70
 * heldextra lengthens the time constant of the off-state runs alone, lateextra that of the late-iref
 * runs and rampextra that of the ramps; icscale spoils the off state's initial state
-* the start-up switch gate reads 1 mv/c
+* the start-up switch gate reads 1 mv/c, and rangeshift lifts the range 1 output
 .subckt standin_open in out x
 rmirror g 0 1meg
 cmirror g 0 1p
 rx x 0 1meg
-bvsdrive vsdrive 0 v = v(in)
+bvsdrive vsdrive 0 v = v(in)*(1 + rangeshift*rng)
 rvs vsdrive vs 1k
 cvs vs 0 1p
 bdrive drive 0 v = v(vs)
