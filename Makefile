@@ -10,7 +10,7 @@ DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
 
-.PHONY: all decoder model logic layout layout_png capm_rule datasheet_plots tables transfer typical crossings flow skew test signoff check clean
+.PHONY: all decoder model logic layout layout_png capm_rule datasheet_plots tables transfer typical crossings flow skew test signoff check bench_times clean
 
 all: decoder model
 
@@ -89,6 +89,10 @@ signoff: decoder model layout
 	exit $$status
 
 check: decoder model layout test capm_rule signoff
+
+# seconds and gmin-stepping fallbacks of every simulation of the last sign-off run
+bench_times:
+	$(PYTHON) tools/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 clean:
 	rm -rf build
