@@ -60,7 +60,7 @@ while index < 32
   let index = index + 1
 end
 
-* trimmed error over the range, every 2.5 c
+* trimmed error over the range, every 5 c
 let bit0 = best - 2*floor(best/2)
 let bit1 = floor(best/2) - 2*floor(best/4)
 let bit2 = floor(best/4) - 2*floor(best/8)
@@ -71,12 +71,12 @@ alter @etrim1[gain] = $&bit1
 alter @etrim2[gain] = $&bit2
 alter @etrim3[gain] = $&bit3
 alter @etrim4[gain] = $&bit4
-dc temp 25 45 2.5
+dc temp 25 45 5
 let reading = tx + (v(vout) - vx)/slope
-let error = reading - (25 + 2.5*vector(9))
+let error = reading - (25 + 5*vector(5))
 let error_c = vecmax(abs(error))
 let error_cold_c = error[0]
-let error_hot_c = error[8]
+let error_hot_c = error[4]
 echo "step_c = $&step_c"
 echo "step_min_c = $&step_min_c"
 echo "best_code = $&best"

@@ -51,6 +51,20 @@ def test_command_bench_counts_every_deck_log(tmp_path):
     assert bench_times.collect(str(tmp_path))["spec/model/tt"] == [400.0, 4, 1]
 
 
+def test_a_run_that_holds_runs_is_left_out_of_the_total(tmp_path):
+    make_run(tmp_path, "faults/leg/run/spec/startup/tt", 1000, 1200, fallbacks=5)
+    make_run(tmp_path, "faults/leg/run/spec/startup/ss_cold", 1000, 1100, fallbacks=6)
+    folder = os.path.join(tmp_path, "faults/leg")
+    for name, stamp in (("command.log.cmd", 990), ("command.log", 1300)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write("\n")
+        os.utime(os.path.join(folder, name), (stamp, stamp))
+    text = bench_times.report(bench_times.collect(str(tmp_path)))
+    assert "faults/leg *" in text
+    total = [line for line in text.splitlines() if line.startswith("total")][0]
+    assert total.split()[1:] == ["300", "11", "2"]
+
+
 def test_log_older_than_its_launch_fails(tmp_path):
     make_run(tmp_path, "spec/trim/tt", 1000, 900)
     with pytest.raises(bench_times.RunError):

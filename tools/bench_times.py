@@ -60,13 +60,19 @@ def collect(root):
 
 
 def report(table):
+    # a folder that holds runs below it (a planted fault's own run) spans their time,
+    # so it is listed but left out of the total
+    spanning = {key for key in table if any(other.startswith(key + "/") for other in table)}
     lines = [f"{'run':48} {'seconds':>9} {'gmin':>6} {'runs':>5}"]
     for key in sorted(table):
         seconds, fallbacks, runs = table[key]
-        lines.append(f"{key:48} {seconds:9.0f} {fallbacks:6d} {runs:5d}")
-    total = sum(entry[0] for entry in table.values())
-    lines.append(f"{'total':48} {total:9.0f} {sum(entry[1] for entry in table.values()):6d} "
-                 f"{sum(entry[2] for entry in table.values()):5d}")
+        name = key + (" *" if key in spanning else "")
+        lines.append(f"{name:48} {seconds:9.0f} {fallbacks:6d} {runs:5d}")
+    counted = [entry for key, entry in table.items() if key not in spanning]
+    lines.append(f"{'total':48} {sum(entry[0] for entry in counted):9.0f} {sum(entry[1] for entry in counted):6d} "
+                 f"{sum(entry[2] for entry in counted):5d}")
+    if spanning:
+        lines.append("* spans the runs below it and is left out of the total")
     return "\n".join(lines)
 
 

@@ -12,9 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 if range_high
-  dc temp 25 45 2.5
+  dc temp 25 45 5
 else
-  dc temp 0 70 5
+  dc temp 0 70 10
 end
 wrdata model.txt v(vsample)
 .endc
