@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,6 +25,8 @@ WINDOW_LOW = 0.25
 WINDOW_HEADROOM = 0.27
 # mirror gate drive below this means the cell is off
 DRIVE_ON = 0.8
+# transistor channel runs side by side, one thread each
+CHANNEL_JOBS = 3
 
 
 class BenchError(Exception):
@@ -267,15 +270,28 @@ def bench(header, netlist, folder, vdd):
     low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     worst = {0: 0.0, 1: 0.0}
     points = 0
+
+    # the transistor runs are the slow part and share no files, so they run side by side
+    def channel_run(job):
+        rangeindex, code = job
+        name = f"channel_r{rangeindex}_c{code}"
+        ahead = [f".param code={code} rng={rangeindex}"]
+        text = deck_text(os.path.join(DECKS, "channel.sp"), header, netlist, ahead)
+        if "wrdata channel.txt" not in text:
+            raise BenchError("the channel deck writes no channel.txt")
+        return run_deck(folder, name, text.replace("wrdata channel.txt", f"wrdata {name}.out"), f"{name}.out")
+
+    jobs = [(rangeindex, code) for rangeindex in (0, 1) for code in codes]
+    with ThreadPoolExecutor(max_workers=CHANNEL_JOBS) as pool:
+        channels = dict(zip(jobs, pool.map(channel_run, jobs)))
+
     for rangeindex in (0, 1):
         slope = transfer[f"transfer_s{rangeindex}"]
         covered = None
         for code in codes:
             ahead = [f".param code={code} rng={rangeindex}"]
             name = f"r{rangeindex}_c{code}"
-            channel = run_deck(folder, f"channel_{name}",
-                               deck_text(os.path.join(DECKS, "channel.sp"), header, netlist, ahead),
-                               "channel.txt")
+            channel = channels[(rangeindex, code)]
             if np.min(column(channel, "drive")) < DRIVE_ON:
                 raise BenchError(f"the cell is off in the channel run {name}")
             model = run_deck(folder, f"model_{name}",
