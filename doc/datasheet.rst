@@ -1,7 +1,7 @@
 Dolmen-thermo temperature-sensing channel
 =========================================
 
-Dolmen-thermo turns die temperature into a voltage for the sampling converter of a wearable patch chip on SKY130. A cascoded dual-threshold cell makes a voltage Vs, the weighted difference of an nfet_01v8_lvt and an nfet_01v8 threshold, that falls by about 0.97 mV/C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges.
+Dolmen-thermo turns die temperature into a voltage for the sampling converter of a wearable patch chip on SKY130. A cascoded dual-threshold cell makes a voltage Vs, the weighted difference of an nfet_01v8_lvt and an nfet_01v8 threshold, that falls by about 0.97 mV/C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges.
 
 Range 1 reads body temperature from 25 to 45 C within 1.2 C after that single trim. Range 0 reads the die from 0 to 70 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm.
 
@@ -95,7 +95,7 @@ The same code serves range 0, since both lines share the tap. With the code writ
 Electrical characteristics
 --------------------------
 
-Every figure below names its run and its source. The rows changed by the repairs of the drawn channel (trim cover, mismatch sigma, phase margins, start-up, the iref loop and supply ripple) have newer figures in the README, from the CI run of commit 62ac32d. The runs are:
+Every figure below names its run and its source. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,13 @@ Every figure below names its run and its source. The rows changed by the repairs
    * - run
      - command
    * - S
-     - ``signoff run signoff/thermo.toml``, run by ``.ci/run`` on a clean clone of commit 7088bc4 with an empty HOME and 8 cores
+     - ``signoff run signoff/thermo.toml``, run by ``.ci/run`` on a clean clone of commit 29e31ab with an empty HOME and 8 cores
    * - C
      - ``signoff run signoff/thermo_core.toml``, in the same CI run
+   * - N
+     - ``signoff sim benches/blocks/channel.toml noise --corner tt``, schematic core and blocks, with the landed op-amp
    * - K
-     - ``make skew`` at tt on the extracted core, 30 seeds, run before the schematic blocks gained their wire loads, which do not move a DC figure
+     - ``make skew`` at tt on the extracted core, 30 seeds, run with the op-amp before the ripple repair and before the schematic blocks gained their wire loads, which do not move a DC figure
 
 In run S the core is Magic's extraction of the drawn layout (capacitance only) and the other blocks are schematics. Its table labels these rows "on the schematic" because most blocks stay schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Benches that read at 37 C set the die temperature themselves. Mismatch rows use 30 fixed seeds at each corner. Every limit is the specification's.
 
@@ -122,99 +124,111 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - source, run and bench
    * - reading error at 37 C after the in-circuit trim, both ranges, through the decoder (function_tt, function)
      - 0.6 C at tt, 1.2 C
-     - 0.245 C
-     - 0.004 C
-     - 0.140 C
+     - 0.216 C
+     - 0.046 C
+     - 0.175 C
      - extracted core, S, function
    * - range-0 nonlinearity against the end-point line over 0 to 70 C (r0_nonlinearity)
      - 0.8 C (stretch 0.3 C)
-     - 0.140 C
-     - 0.404 C
-     - 0.363 C
+     - 0.138 C
+     - 0.407 C
+     - 0.358 C
      - extracted core, S, linearity
    * - largest trim step at 37 C, range 1 (trim_step)
      - 0.6 C
-     - 0.549 C
-     - 0.543 C
-     - 0.559 C
+     - 0.553 C
+     - 0.547 C
+     - 0.564 C
      - extracted core, S, trim
    * - range-1 error over 25 to 45 C after the one-point trim at 37 C (trimmed_error)
      - 1.2 C
-     - 0.245 C
-     - 0.318 C
-     - 0.334 C
+     - 0.261 C
+     - 0.470 C
+     - 0.304 C
      - extracted core, S, trim
    * - code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (trim_cover)
      - 0 to 31
-     - 8.8 to 21.6
-     - 8.9 to 22.2
-     - 6.8 to 19.0
+     - 9.8 to 20.6
+     - 9.9 to 21.3
+     - 7.8 to 18.0
      - extracted core, S, untrimmed
-   * - untrimmed sigma at 37 C, op-amp offset included, 30 seeds (mismatch_sigma)
+   * - untrimmed sigma at 37 C, op-amp offset included, 30 seeds, about 13 % standard error (mismatch_sigma)
      - 1.5 C
-     - 1.16 C
-     - 1.20 C
-     - 1.13 C
+     - 0.99 C
+     - 1.04 C
+     - 0.95 C
      - extracted core, S, untrimmed
    * - range-1 output shift at 37 C from 1.62 to 1.98 V (supply_shift)
      - 0.4 C
-     - 0.033 C
-     - 0.037 C
+     - 0.026 C
      - 0.030 C
+     - 0.024 C
      - extracted core, S, supply
+   * - largest reading change per mV of supply ripple from 10 Hz to 10 MHz, both ranges after the trim (supply_ripple)
+     - 0.02 C/mV
+     - 0.0129 C/mV
+     - 0.0168 C/mV
+     - 0.0105 C/mV
+     - extracted core, S, ripple
    * - output span, range 0 (span_r0)
      - at least 0.8 V
-     - 0.912 V
-     - 0.946 V
-     - 0.888 V
+     - 0.914 V
+     - 0.948 V
+     - 0.890 V
      - extracted core, S, span
    * - output span, range 1 (span_r1)
      - at least 0.8 V
-     - 0.889 V
-     - 0.915 V
-     - 0.870 V
+     - 0.896 V
+     - 0.922 V
+     - 0.877 V
      - extracted core, S, span
    * - trimmed end outputs inside the gain stage's swing at 1.62 V, slow and 0 C (swing)
      - at least 0 V
      -
-     - 0.087 V
+     - 0.171 V
      -
      - extracted core, S, span
    * - phase margin in range 0, the lower of the op-amp loop and the core's follower loop (phase_margin_r0)
      - 55 deg
      - 69.5 deg
-     - 70.4 deg
-     - 68.6 deg
+     - 69.8 deg
+     - 69.0 deg
      - extracted core, S, loop
    * - phase margin in range 1, the same (phase_margin_r1)
      - 55 deg
-     - 75.8 deg
-     - 80.2 deg
-     - 71.1 deg
+     - 73.8 deg
+     - 78.6 deg
+     - 69.0 deg
      - extracted core, S, loop
-   * - settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup_r0)
+   * - phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (phase_margin_bias)
+     - 55 deg
+     - 63.3 deg
+     - 63.0 deg
+     - 62.7 deg
+     - extracted core, S, loop
+   * - settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0, worst of the ramp, iref 100 us late and the off-state start (startup_r0)
      - 200 us
-     - 32.1 us
-     - 30.5 us
-     - 32.3 us
+     - 85.3 us
+     - 94.1 us
+     - 78.6 us
      - extracted core, S, startup
-   * - the same in range 1 with the die at 37 C, worst of the ramps, iref 100 us late and a start from the cell's off state (startup_r1)
+   * - the same in range 1 with the die at 37 C, adding the ramp at 1.98 V (startup_r1)
      - 200 us
-     - 70.3 us
-     - 80.2 us
-     - 61.6 us
+     - 99.4 us
+     - 110.5 us
+     - 88.7 us
      - extracted core, S, startup
    * - power from the supply and both references (power)
      - 80 uW at tt (stretch 40 uW)
-     - 53.2 uW
+     - 54.0 uW
      -
      -
      - extracted core, S, power
    * - largest difference between the model and the transistors over both ranges (model_agreement)
      - 0.3 C
-     - 0.135 C
-     - 0.144 C
-     - 0.134 C
+     - 0.137 C
+     - 0.147 C
+     - 0.136 C
      - model against extracted core, S, model
    * - failed checks of the decoder's self-checking testbench, RTL and gate netlist (logic_bench)
      - 0
@@ -242,9 +256,9 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - routed layout from the stock OpenROAD flow, S, flow
    * - follower-loop phase margin of the core alone (core_follower_pm)
      - 55 deg
-     - 73.8 deg
+     - 73.9 deg
      - 74.8 deg
-     - 74.7 deg
+     - 74.8 deg
      - extracted core, C
 
 The stretch rows (range-0 nonlinearity at most 0.3 C, power at most 40 uW) gate nothing. The nonlinearity meets its stretch limit at tt only, and power misses its stretch limit. With iref absent, vout rests at 1.798, 1.618 and 1.977 V at tt, ss_cold and ff_hot (startup bench, S), above the output window, so a dead bias reads as out of range. The decoder's flow uses a virtual clock of 20 ns with 4 ns of input and output delay, 60 fF on each output and 0.2 ns of hold asked at the receiver.
@@ -290,21 +304,21 @@ Its parameters are fitted by the model bench of run S at each corner from block 
      - 136.6 kOhm
      - 103.1 kOhm
    * - g0, k0
-     - 13.397, -14 ppm/C
-     - 13.372, -14 ppm/C
-     - 13.424, -15 ppm/C
+     - 13.424, -14 ppm/C
+     - 13.398, -14 ppm/C
+     - 13.454, -14 ppm/C
    * - g1, k1
-     - 46.070, -51 ppm/C
-     - 45.754, -50 ppm/C
-     - 46.411, -53 ppm/C
+     - 46.404, -51 ppm/C
+     - 46.067, -50 ppm/C
+     - 46.778, -53 ppm/C
    * - e0, e1
-     - -0.016, -0.020 mV
-     - -0.025, -0.030 mV
-     - -0.009, -0.013 mV
+     - 0.008, 0.004 mV
+     - 0.008, 0.004 mV
+     - 0.007, 0.004 mV
    * - d0, d1
-     - 0.26, 0.18 uV/C
-     - 0.28, 0.18 uV/C
-     - 0.26, 0.18 uV/C
+     - 0.12, 0.04 uV/C
+     - 0.14, 0.04 uV/C
+     - 0.11, 0.03 uV/C
 
 The model is compared with the transistor channel over 0 to 70 C in range 0 and 25 to 45 C in range 1, at the trim code and 8 codes either side, wherever the transistor output lies inside the output window, and every temperature of a range is compared at one code at least. The largest difference is the model_agreement row above. Records too long for the sign-off run (every code against temperature, large mismatch populations) can use this model.
 
@@ -313,16 +327,18 @@ Limits of the simulation
 
 The kit's ngspice models make each threshold linear in temperature (the kt1 and kt2 terms of BSIM4), so the curvature of Vs in silicon may differ from the simulated one, and the range-0 nonlinearity and the model's a2 with it.
 
-The trim absorbs errors of vref. The mid tap sits at 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses 1.04 trim codes of 0.54 mV. The codes that null the 37 C error lie between 6.8 and 22.2 at every corner with 3 sigma of mismatch (run S, untrimmed bench), which leaves 6.8 codes below and 8.8 codes above. vref must therefore lie within -8.4 mV and +6.5 mV of 1.2 V, about 0.5 %, and any drift of the next paragraph uses the same codes.
+The trim absorbs errors of vref. The mid tap sits at 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses 1.04 trim codes of 0.54 mV. The codes that null the 37 C error lie between 7.8 and 21.3 at every corner with 3 sigma of mismatch (run S, untrimmed bench), which leaves 7.8 codes below and 9.7 codes above. vref must therefore lie within -9.3 mV and +7.5 mV of 1.2 V, about 0.7 %, and any drift of the next paragraph uses the same codes.
 
 The kit's corners move the lvt and standard thresholds together, and its mismatch models carry no drift of one type against the other. The skew run (run K) applies such a drift to the lvt devices alone, through the kit's per-type threshold variable. Each mV of it moves the untrimmed reading by 2.5 to 2.7 C. The 5-bit trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, and from -3.4 to +3.1 mV for a die at the mean code. The kit's own statistics give each NMOS type an independent global sigma of 6 mV, and 6 mV moves the reading by 15 to 16 C, which the trim does not cover (6.8 to 7.8 C of error remain after trim). The standard type's own drift was not applied in run K.
 
-The devices are silent in a transient run and ngspice has no periodic noise analysis, so no noise figure is given.
+The devices are silent in a transient run and ngspice has no periodic noise analysis, so the output noise is an estimate from .noise (run N, 37 C, integrated from 1 Hz to 100 MHz on the 2 pF sampling capacitor, schematic core): 0.56 mV rms in range 0 (0.043 C rms) and 1.17 mV rms in range 1 (0.026 C rms). Most of it is the thermal noise of the op-amp's 0.6 MOhm input filter, which raised range 1 from 1.02 mV rms. A sample taken at one instant carries this noise whole.
+
+The mismatch rows use 30 fixed seeds, whose sigma has a standard error of about 13 %. The seeds follow the order of instances in the netlist, so a redrawn core, a new extraction or a changed block draws a new sample set, and mismatch_sigma has moved between 0.87 and 1.20 C across the landed versions of the channel.
 
 Area and power
 --------------
 
-The drawn core measures 25,841 um2 (thermo_core.area_um2, ``signoff run signoff/thermo_core.toml`` in the CI run of commit 62ac32d, from the layout), with the follower capacitor beside the arrays for capm.10. The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 53.2 uW (run S, power bench): 39.1 uW from the supply, 11.8 uW from vref and 2.3 uW from iref.
+The drawn core measures 25,841 um2 (thermo_core.area_um2, run C, from the layout), with the follower capacitor beside the arrays for capm.10. The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 54.0 uW (run S, power bench): 39.9 uW from the supply, 11.8 uW from vref and 2.3 uW from iref.
 
 Curves
 ------

@@ -295,7 +295,7 @@ Iref loop
    The iref node, MH and MR0 to MR3 form a loop whose dominant pole sat at the iref node's 25 fF, so the bare core had 2.6 degrees of margin (probe on the schematic core at tt, crossing near 32 MHz, against the vbn pole near 3 MHz). Four nfet_01v8 8/8 gates on iref (MC0 to MC3, about 2 pF, 256 um2 of gate and no current) move the crossing to about 1.3 MHz. The loop bench breaks the loop at the core's iref_gate pin, which the thermo_channel wrapper joins to iref, and gives 64.6 to 65.0 degrees with no source capacitance and 85.3 to 85.4 degrees with 10 pF (schematic core, ``signoff sim`` of the loop bench at tt, ss_cold and ff_hot). The bare core alone reads 78 degrees, because the op-amp's 17 vbn gates lower the vbn pole. Source capacitance only adds to the dominant pole, so the datasheet allows 0 to 10 pF and the bench measures both ends. More helper current was not used, since the vbn pole would have to rise about tenfold.
 
 Follower capacitor and supply ripple
-   The reading must not follow supply ripple, because the converter samples vout at one instant. The row supply_ripple (at most 0.02 C of reading per mV of ripple from 10 Hz to 10 MHz) is the project's own. The ripple bench trims at 37 C and sweeps vdd to vout in range 0 at 0, 37 and 70 C and in range 1 at 25, 37 and 45 C. Range 0 at 70 C was the worst case at every corner with attempt 3 (R6-1). Three attempts were recorded:
+   The reading must not follow supply ripple, because the converter samples vout at one instant. The row supply_ripple (at most 0.02 C of reading per mV of ripple from 10 Hz to 10 MHz) is the project's own. The ripple bench trims at 37 C and sweeps vdd to vout in range 0 at 0, 37 and 70 C and in range 1 at 25, 37 and 45 C. Range 0 at 70 C was the worst case at every corner with attempt 3 (R6-1). Four attempts were recorded:
 
    1. The follower capacitor returned to vdd, so that x and the mirror gate follow the supply above the follower loop's bandwidth: 0.094 to 0.096 C/mV in range 0 and 0.029 to 0.033 C/mV in range 1 at the three corners (extracted core, op-amp unchanged), against 0.25 C/mV before. The op-amp's own coupling then dominated, since its Miller capacitor tied out to node first, which follows vdd through the PMOS load.
    2. Cascode compensation: each side of the input pair feeds its load through a 4/1.5 lvt cascode, and the Miller capacitor returns to the first-side cascode's source. Without damping the supply gain of the op-amp peaked at -12.7 dB near 3 MHz at ss_cold, since the cascode carries 1 uA and its loop has a lightly damped pole pair, and wider cascodes made it worse (-5.6 dB). About 1 pF from first to vdd brought the peak to -21 dB. Range 0 still read 0.025 to 0.036 C/mV (schematic, 37 C), because the core's own Vs ripple (about -28 dB at 100 kHz, rising 20 dB a decade) is amplified by range 0's gain of 13.4 out to its 65 kHz bandwidth.
@@ -333,12 +333,140 @@ Follower capacitor and supply ripple
         - 93.6 / 110.2 us
         - 78.3 / 88.4 us
 
-   Attempt 3 is not landed. In the first CI run with it, the channel's DC sweeps fell back to gmin stepping at nearly every point (321 times in one span run) and the span bench ran for over 26 minutes a corner, which CI's time cannot hold. The next CI run, with the landed op-amp, still took about 9 minutes a corner for the span bench and 41 minutes in all, so the slow DC convergence is not the op-amp's alone. The landed op-amp is the one before these attempts, with the follower capacitor on vdd (attempt 1), so supply_ripple stays pending at 0.096 C/mV. The figures of attempt 3 are kept here for the next design step, whose first task is the cause of the slow DC convergence.
+   4. Attempt 3 with its filter resistor drawn as three units of 216 um instead of fifteen of 42.7 um, the same 0.6 MOhm within 2 %. This op-amp is landed. Attempt 3 had been withdrawn because the channel's DC benches became too slow with it. The operating-point search (next section) puts a gmin shunt on every node while it steps, and each internal node of the fifteen-unit chain took its own, so one point of the channel at 37 C and tt needed 1,522 Newton iterations against 682 with the op-amp before these attempts. With three units it needs 771 to 790, and an eight-point temperature sweep took 6,291 iterations against 11,612 (plain decks from a sign-off run folder, one thread, tt). The filter's corner, the hold gates, the cascodes and the compensation are those of attempt 3, whose figures above still hold within the CI figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt 4, extracted core, schematic blocks
+        - tt
+        - ss_cold
+        - ff_hot
+      * - supply ripple, worst of both ranges (C/mV)
+        - 0.0129
+        - 0.0168
+        - 0.0105
+      * - phase margin, range 0 / range 1, lower of op-amp and follower loop (deg)
+        - 69.5 / 73.8
+        - 69.8 / 78.6
+        - 69.0 / 69.0
+      * - iref loop margin (deg)
+        - 63.3
+        - 63.0
+        - 62.7
+      * - settling after power-up, range 0 / range 1 (us)
+        - 85.3 / 99.4
+        - 94.1 / 110.5
+        - 78.6 / 88.7
+      * - swing margin (V)
+        -
+        - 0.171
+        -
+
+   The table comes from the CI run of 63d7265 (``.ci/run`` on a clean clone, rows ripple, loop, startup and span). Range-1 output noise on the 2 pF is 1.17 mV rms (0.026 C rms) and range-0 noise is given in the datasheet (``signoff sim benches/blocks/channel.toml noise --corner tt``, schematic core, from .noise), against 1.02 mV before the filter. The filter's own thermal noise accounts for most of the rise.
 
    The cost of attempt 3 was settling. The filter must settle the whole power-up step to about 0.1 mV, about nine time constants, so range 0 takes about twice as long after power-up and range 1 about 25 to 35 us more, still inside 200 us. Range-1 output noise on the 2 pF rises from 1.02 to 1.17 mV rms at tt (about 0.026 C rms). The swing margin at ss_cold rose from 0.087 to 0.170 V, channel power from 53.2 to 54.0 uW at tt, and the op-amp grew from about 70 to 108 devices (about 1,700 um2 of gate capacitance, 500 um2 of MIM and 230 um2 of resistor). The runs are ``signoff sim`` of the ripple, loop, span, power and startup benches and of ``benches/blocks/amp.toml`` (amp_ripple, amp_offset with 30 seeds, amp_dc) at each corner. A cure in the core itself (a Vs that rejects the supply beyond 100 kHz) was not tried.
 
 Coverage
    The loop bench measures range 0 at the corner's own temperature and range 1 at 25 and 45 C at the trim code, and each row keeps the lower margin. The start-up bench runs its off-state and late-iref cases in range 0 at the corner's temperature as well as in range 1 at 37 C, and prints the leg's gate at 70 C (13.7 to 21.5 mV). Every start-up run stops 230 us after iref arrives, which still reads an output that never settles as past the 200 us limit. The untrimmed bench interpolates each seed's code between the two adjacent codes either side of its target, found from codes 15 and 16 by at most four jumps along the local line, and stops when an end code that it uses reads outside 0.25 V to vdd - 0.27 V. The skew record keeps the old deck (``benches/blocks/skew_untrimmed.sp``), because drift moves the needed code past either end and the record reads it from the end that stays inside the window.
+
+Operating-point searches
+------------------------
+
+Under the sign-off's simulator settings (HSPICE compatibility, ``ngbehavior=hsa``) ngspice 45 solves every point of a DC sweep with the whole operating-point search, as its source for the DC transfer curve shows, not by Newton from the previous point. On the channel that search first tries direct Newton, which fails, and then takes dynamic gmin stepping. One point at 37 C and tt costs 682 iterations with the op-amp before the ripple repair and 771 to 790 with the landed one, 3.9 s of analysis on one thread with one other simulation beside it, of which 2.9 s is device loading (``rusage`` on a deck from a sign-off run folder, 6,762 equations), and about 7 s with CI's eight simulations side by side. Every DC point, every ``op``, every ``ac`` and the start of every transient is one such search, and a ``reset`` adds about 4.5 s of parsing. The benches therefore solve only the points their figures need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures and the points they come from
+     - operating points a corner, before and after
+   * - span
+     - The trim code from codes 0 and 31 at 37 C. In each range the mid-range gain from the middle and two grid steps either side, the span from both range ends, and the swing limits from a walk on the old grid (2 C in range 0, 1 C in range 1) from each end, four steps at a time and then one, to where the departure from the mid-range line passes 0.1 C.
+     - 131, then 31 to 34
+   * - trim
+     - 32 codes at 37 C, set through the drive gains without a reset, then the trimmed error at the best code every 5 C from 25 to 45 C.
+     - 85, then 37
+   * - supply
+     - Five supply points from 1.62 to 1.98 V in range 1 at 37 C, then three open-pin points.
+     - 44, then 8
+   * - linearity
+     - Range 0 every 5 C from 0 to 70 C.
+     - 36, then 15
+   * - function
+     - Codes 0 and 31 at 37 C, then one transient.
+     - 5, then 3
+   * - startup
+     - The corner's operating point, one for each range, supply and die temperature (three of the eight runs need their own), the two off-state transients, which start from their own operating point, and the leg's gate at 70 C. The six ramps start from zero without one.
+     - 12, then 7
+   * - model
+     - The transistor channel at three codes a range, every 10 C in range 0 and every 5 C in range 1, beside the block runs of the fit.
+     - about 100, then 67
+   * - loop, ripple, untrimmed
+     - Unchanged: three operating points and twelve ac runs; two points and six ac runs; two to four points a seed.
+     - 15; 8; 2 to 4 a seed
+
+The points of a walk depend on the corner, so the table gives the range of the CI run of 63d7265. The span walk assumes that the departure grows away from the middle. A full 2 C sweep at ss_cold on the same extraction found bumps of up to 0.023 C in range 0 (at -14 C) before the departure passes 0.1 C, a quarter of the threshold, and every span figure equal to the walk's (review R8-4). The trimmed error over 25 to 45 C is largest at an end at every corner, and the linearity figure at 5 C steps reads 0.4069 C at ss_cold against 0.4081 C at 2 C steps.
+
+The gmin-stepping fallbacks of each bench come from the logs of CI runs (``make bench_times``, which ``.ci/run`` prints). The first column is counted from the CI run of 1155a63 in the review of the repairs, the second from the CI run of 63d7265.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - fallbacks a corner, 1155a63
+     - fallbacks tt / ss_cold / ff_hot, 63d7265
+     - seconds tt / ss_cold / ff_hot, 63d7265
+   * - span
+     - 131
+     - 34 / 31 / 34
+     - 261 / 229 / 276
+   * - trim
+     - 85
+     - 37 / 37 / 37
+     - 269 / 272 / 296
+   * - supply
+     - 44
+     - 8 / 8 / 8
+     - 61 / 68 / 67
+   * - linearity
+     - 36
+     - 15 / 15 / 15
+     - 106 / 114 / 109
+   * - loop
+     - 15
+     - 15 / 15 / 15
+     - 172 / 156 / 167
+   * - model
+     - 15 in its command log; its deck logs held about 100 (CI run of 99f1662)
+     - 67 / 67 / 67
+     - 365 / 339 / 374
+   * - untrimmed, 30 seeds
+     - 2 to 4 a seed
+     - 97 / 95 / 111
+     - 845 / 858 / 986
+
+Tries to make one search cheaper were made on the same decks at tt, and none is adopted, because none helped over a whole sweep. Each figure is the Newton iteration count of one run, with several runs side by side on the machine, so the seconds compare only within a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - try
+     - result
+   * - ``noopiter`` (no direct Newton before gmin stepping)
+     - 34.3 s against 41.4 s for an eight-point sweep with the earlier op-amp, but 1,600 against 1,522 iterations for one point with the landed one
+   * - ``itl2`` of 10, 15, 20, 25, 30, 40 and 100 (iterations a gmin step)
+     - one point from 665 to 2,320 iterations with no order, and an eight-point sweep within 15 % of the default either way
+   * - ``itl1`` of 1,000 (longer direct Newton) and ``itl2`` of 300
+     - slower, every point still fell back
+   * - ``gminfactor`` of 3, 30 and 100
+     - 909 to 2,053 iterations for one point, 40.4 s against 41.4 s for a sweep
+   * - ``gminsteps`` of 0 (source stepping) and 10 (fixed gmin steps)
+     - slower (58.4 s and 71.3 s against 41.4 s), and source stepping moved vout by 2.3 mV at 20 C
+   * - the gain ladder lumped into three resistors (a test of equation count, not a design)
+     - 4,744 equations against 6,921 and no fewer iterations (6,408 against 6,291)
+   * - the filter of attempt 3 as one unit, three units, or left out
+     - 6,527, 6,291 and 7,685 iterations for eight points against 11,612 with fifteen units; three units landed (attempt 4)
 
 Estimated wire loads
 --------------------
@@ -626,6 +754,8 @@ Each block's shortest bench was run once at the corners that cross process, supp
 
 The lowest follower margin lies at fast_cold (66.6 degrees), and lower still with the capacitors low at the same corner (64.5 degrees at fast_cold_passives_low, which is not a crossing but was added to the file for this loop). The sign-off corners do not reach either. The top of the swing is lowest at fast_hot_low_supply (1.346 V), which is still 35 to 60 mV above the 1.29 to 1.31 V that range 1 reads at 25 C after trim at the three sign-off corners (span bench). The op-amp's tail margin is measured at 0.63 V of input, below Vs at every temperature (Vs is 0.71 V at 0 C and 0.64 V at 70 C), so it understates the margin at 0 C. No block missed a row at a crossing, so no crossing was added as a row of the project's own.
 
+The ripple bench with the landed op-amp was also run at two crossings in the review of the ripple repair (R8-5). At slow_passives_low it reads 0.0175 C/mV, the highest reading found and 12.6 % under the 0.02 C/mV limit, against 0.0168 C/mV at ss_cold. At fast_passives_high range 0 at 0 C peaks at 2.24 MHz with 0.0105 C/mV, from the cascode's damped pole pair, and a sweep of 400 points a decade reads 0.0106 C/mV there, so the bench's 20 points a decade miss nothing that matters.
+
 Channel model
 -------------
 
@@ -825,7 +955,7 @@ Pull-down strength
    Three 0.42/16 units in series pulled 1.5 to 2 uA at ff_hot. A pull-down mirrored from a long PMOS stack draws 0.20 uA at ff_hot and 0.07 uA at ss_cold.
 
 Slow closed-loop DC sweeps
-   Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fall back to gmin stepping at nearly every point and take about 2 s each. The cause inside ngspice was not found. Benches keep their sweeps short (2 C steps in range 0 for the swing search).
+   Under the sign-off run's simulator settings (compatibility mode hsa), channel DC points fell back to gmin stepping at nearly every point. The cause is that ngspice runs the whole operating-point search at every DC point in that mode, so every point is a cold start. The benches now solve only the points their figures need (Operating-point searches).
 
 Follower loop at fast and cold
    With 7.2 pF at x (60 um by 60 um) the follower loop had 61.0 degrees at fast_cold and 58.7 degrees at ff, 1.98 V, 0 C with low capacitors (``make crossings``, schematic), against 66.2 degrees at ff_hot. The capacitor is now 70 um by 70 um (about 9.8 pF), which gives 66.6 and 64.5 degrees there and fits over the mirror array without growing the core. Range-1 start-up at ss_cold grew from 75.5 to 80.8 us (startup bench, extracted core). The extracted netlist changed with the capacitor, and the 30-seed untrimmed sigma moved from 1.00 to 1.07 C to 1.13 to 1.20 C (``.ci/run``, extracted core). The capacitor carries no DC current and no transistor changed size, so the move is read as a new draw of the sample set. It lies within the scatter that 30 seeds allow (about 13 %) and below the 1.5 C limit.
@@ -890,3 +1020,11 @@ Ripple bench at 37 C only
 Start-up bench time
    The added range-0 cases brought the start-up bench to about 320 s a corner on the extracted core, and the planted start-up fault runs it again at every corner. Every run now stops 230 us after iref with a 1 us largest step (260 s at tt, figures within 0.05 us), and the two sign-off configurations run side by side. In the CI run of 62ac32d the three faults took 732 s, running side by side.
 
+Fifteen-unit filter chain
+   Attempt 3's input filter, fifteen res_high_po units in series, nearly doubled the Newton iterations of every operating-point search of the channel, because gmin stepping shunts each internal node of the chain. Drawn as three long units it costs about 15 % over the op-amp before the repair (attempt 4).
+
+Swing walk that never ended
+   The first span walk used ``continue`` inside a nested ``if`` of a ``while`` loop, and the stand-in test ran until its 300 s time-out. A comparison written with ``<`` inside ``let`` was read as input redirection at the same time. The walk now uses plain flags, and ``lt`` and ``gt`` in expressions.
+
+Bench order
+   The benches were listed longest first in the sign-off configuration to shorten CI's tail, but the sign-off starts them in the order of the locked rows, so the list was put back. The model bench, whose rows come late, still ends last.

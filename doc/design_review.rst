@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). The last column names the test or run that shows the fault is gone.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). A review of the landed repairs on a clean clone gave R7-1 to R7-4, and the changes that answer them (the ripple repair landed, benches with fewer operating points, the time record) were reviewed once more, by one reviewer who ran stand-ins, full sweeps and crossings one simulation at a time (R8-1 to R8-6). The last column names the test or run that shows the fault is gone.
 
 .. list-table::
    :header-rows: 1
@@ -195,10 +195,60 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - R5-6
      - Supply ripple reached vout amplified, +10 dB near 80 kHz in range 0 (0.25 C per mV), through the follower capacitor on vss and the op-amp's Miller capacitor.
      - serious
-     - The follower capacitor returns to vdd. An op-amp with cascode compensation and an RC filter before its signal input met the row but made CI's DC sweeps too slow and was not landed, so the row stays pending at 0.096 C/mV (three recorded attempts in the design notes).
+     - The follower capacitor returns to vdd. An op-amp with cascode compensation and an RC filter before its signal input met the row but made CI's DC sweeps too slow and was not landed, so the row stayed pending at 0.096 C/mV (three recorded attempts in the design notes). It was landed later as attempt 4 (R7-2).
      - ripple bench at every corner, row supply_ripple (at most 0.02 C/mV), range 0 at 0, 37 and 70 C and range 1 at 25, 37 and 45 C
    * - R6-1
      - The ripple bench read both ranges at 37 C only, while range 0 at 70 C reads about 25 % more at every corner (0.0155 against 0.0124 C/mV at ss_cold, schematic).
      - minor
      - The bench reads range 0 at 0, 37 and 70 C and range 1 at 25, 37 and 45 C and keeps the worst.
      - ripple bench at every corner; tests of its worst pick in both orders
+   * - R7-1
+     - Every DC point of the channel was a cold operating-point search that fell back to gmin stepping (131 a corner in span, 85 in trim, 44 in supply, 36 in linearity, about 2 s each on the review's machine), which blocked the ripple repair.
+     - serious
+     - The benches solve only the points their figures need (span's swing walk, trim codes through the drive gains, five supply points, 5 C linearity steps, shared start-up operating points, coarser model sweeps), and the op-amp's filter is drawn as three long units. Options that might cheapen one search were tried and none is adopted (design notes, operating-point searches).
+     - the design notes' tables of operating points, fallbacks and seconds from CI logs; ``make bench_times`` printed by ``.ci/run``; stand-in tests that compare the span walk with the full grid
+   * - R7-2
+     - supply_ripple read 0.096 C per mV at every corner while attempt 3 met it.
+     - serious
+     - Attempt 3's op-amp is landed with its filter as three long units (attempt 4): 0.0129, 0.0168 and 0.0105 C/mV at tt, ss_cold and ff_hot, start-up inside 111 us, every loop at 62.7 degrees or more.
+     - supply_ripple, startup_r0, startup_r1 and the phase-margin rows at every corner
+   * - R7-3
+     - The CI time on the pending list was one machine's figure, with no CPU time and no run named.
+     - minor
+     - ``.ci/run`` prints the wall time, its user and system time (``times``) and the seconds and fallbacks of every run folder, also when it fails. The README records them, and a pending row on time names its run.
+     - the README's CI record
+   * - R7-4
+     - mismatch_sigma moved from 1.13 to 1.20 C to 0.87 to 0.96 C with the redraw, a new sample set of 30 seeds.
+     - note
+     - The datasheet gives the 30-seed sigma with its standard error of about 13 % and says that a redraw or a reordered netlist draws new seeds.
+     - datasheet, untrimmed bench
+   * - R8-1
+     - ``make bench_times`` listed a planted fault's own run around the runs inside it and added both to the total (887 s of 10,939 s counted twice).
+     - minor
+     - A folder that holds runs below it is marked and left out of the total.
+     - tests/test_bench_times.py, the nested-fault case
+   * - R8-2
+     - A failing ``.ci/run`` exited before it printed its times, so the runs that fail or time out left no record.
+     - minor
+     - The times are printed from an exit trap, which keeps the run's status.
+     - ``.ci/run``
+   * - R8-3
+     - The README, the design notes and the pending list still described the withdrawn op-amp and the old CI time.
+     - minor
+     - Records brought up to the CI run of 63d7265.
+     - README, design notes, pending list
+   * - R8-4
+     - The span walk assumes that the departure from the mid-range line grows away from the middle, and at ss_cold it does not (a bump of 0.023 C at -14 C in range 0, 0.0075 C at 22 C in range 1).
+     - note
+     - The bumps are a quarter of the 0.1 C threshold or less, and a full 2 C sweep gave every span figure equal to the walk's. The assumption is stated in the design notes.
+     - a full-grid span sweep at ss_cold after any op-amp change; stand-in tests of the walk
+   * - R8-5
+     - The ripple bench at slow_passives_low reads 0.0175 C/mV, above every sign-off corner, and no record held it.
+     - note
+     - Recorded with the crossings. It is 12.6 % under the limit.
+     - the crossings section of the design notes
+   * - R8-6
+     - Only range 1's output noise was reported, while the filter adds more noise in degrees to range 0.
+     - note
+     - The noise bench reads both ranges: 0.56 mV rms (0.043 C rms) in range 0 and 1.17 mV rms (0.026 C rms) in range 1 at tt.
+     - ``signoff sim benches/blocks/channel.toml noise --corner tt``

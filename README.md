@@ -1,6 +1,6 @@
 # Dolmen-thermo
 
-Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage Miller op-amp in non-inverting gain amplifies Vs against a tap of a res_high_po string on the reference vref. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
 
     Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
 
@@ -11,48 +11,71 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 62ac32d, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` (SIGNOFF OPEN, 23 of 24 rows met, the supply-ripple row of the project's own on the pending list) and `signoff run signoff/thermo_core.toml` (SIGNOFF PASS). The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures range 0 at the corner's temperature, range 1 at 25 and 45 C at the trim code and the follower loop at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window, and range 0 at the corner's temperature. Mismatch rows use 30 fixed seeds at each corner. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 29e31ab, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` (SIGNOFF PASS, 24 of 24 rows met, 3 of 3 faults caught) and `signoff run signoff/thermo_core.toml` (SIGNOFF PASS). The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures range 0 at the corner's temperature, range 1 at 25 and 45 C at the trim code and the follower loop at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window, and range 0 at the corner's temperature. Mismatch rows use 30 fixed seeds at each corner, whose sigma carries a standard error of about 13 %. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reading error at 37 C after the in-circuit trim, both ranges (function) | 0.6 C at tt, 1.2 C | 0.245 C | 0.004 C | 0.140 C |
-| range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.140 C | 0.404 C | 0.363 C |
-| largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.549 C | 0.543 C | 0.559 C |
-| error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.245 C | 0.318 C | 0.334 C |
-| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 10.1 to 20.0 | 10.1 to 20.8 | 8.1 to 17.5 |
-| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.91 C | 0.96 C | 0.87 C |
-| output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.033 C | 0.037 C | 0.030 C |
-| output span, range 0 (span) | at least 0.8 V | 0.912 V | 0.946 V | 0.888 V |
-| output span, range 1 (span) | at least 0.8 V | 0.889 V | 0.915 V | 0.870 V |
-| end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.106 V | 0.087 V | 0.127 V |
-| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 70.5 deg | 68.9 deg |
-| phase margin in range 1, the same (loop) | 55 deg | 75.8 deg | 80.2 deg | 71.2 deg |
-| phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (loop, phase_margin_bias, own row) | 55 deg | 64.6 deg | 64.3 deg | 64.3 deg |
-| reading change per mV of supply ripple, 10 Hz to 10 MHz, both ranges (ripple, supply_ripple, own row, pending) | 0.02 C/mV | 0.096 C/mV | 0.097 C/mV | 0.096 C/mV |
-| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0 (startup) | 200 us | 41.9 us | 46.3 us | 41.8 us |
-| the same, range 1 with the die at 37 C, worst of the ramps and the off-state start (startup) | 200 us | 75.4 us | 85.3 us | 65.7 us |
+| reading error at 37 C after the in-circuit trim, both ranges (function) | 0.6 C at tt, 1.2 C | 0.216 C | 0.046 C | 0.175 C |
+| range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.138 C | 0.407 C | 0.358 C |
+| largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.553 C | 0.547 C | 0.564 C |
+| error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.261 C | 0.470 C | 0.304 C |
+| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 9.8 to 20.6 | 9.9 to 21.3 | 7.8 to 18.0 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.99 C | 1.04 C | 0.95 C |
+| output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.026 C | 0.030 C | 0.024 C |
+| output span, range 0 (span) | at least 0.8 V | 0.914 V | 0.948 V | 0.890 V |
+| output span, range 1 (span) | at least 0.8 V | 0.896 V | 0.922 V | 0.877 V |
+| end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.187 V | 0.171 V | 0.204 V |
+| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 69.8 deg | 69.0 deg |
+| phase margin in range 1, the same (loop) | 55 deg | 73.8 deg | 78.6 deg | 69.0 deg |
+| phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (loop, phase_margin_bias, own row) | 55 deg | 63.3 deg | 63.0 deg | 62.7 deg |
+| reading change per mV of supply ripple, 10 Hz to 10 MHz, both ranges (ripple, supply_ripple, own row) | 0.02 C/mV | 0.0129 C/mV | 0.0168 C/mV | 0.0105 C/mV |
+| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0, worst of the ramp, late iref and off-state start (startup) | 200 us | 85.3 us | 94.1 us | 78.6 us |
+| the same, range 1 with the die at 37 C, adding the ramp at 1.98 V (startup) | 200 us | 99.4 us | 110.5 us | 88.7 us |
 | vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.977 V |
-| power from the supply and both references (power) | 80 uW at tt | 53.2 uW | | |
-| Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.135 C | 0.144 C | 0.134 C |
+| power from the supply and both references (power) | 80 uW at tt | 54.0 uW | | |
+| Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.137 C | 0.147 C | 0.136 C |
 | decoder testbench failures and unknown outputs after reset, RTL and gate netlist in Icarus (logic) | 0 | 0 and 0 | | |
 | decoder through the stock OpenROAD flow: violations, and worst slack at the slow and fast corners with a 5 % derate (flow) | 0, at least 0 ns | 0, 1.031 ns and 0.268 ns | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 45.5, 54.6, 53.5 and 70.3 us). The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit. The estimated wire loads of the schematic blocks took about 2 degrees from the range-0 op-amp loop, mostly through the ladder's straps.
+The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 99.4, 98.4, 98.4 and 94.5 us). The op-amp's input filter must settle the whole power-up step, which doubled the range-0 settling time against the op-amp before it, still inside 200 us. The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit. The output noise on the 2 pF is an estimate from .noise at 37 C and tt (`signoff sim benches/blocks/channel.toml noise --corner tt`, schematic core): 0.56 mV rms (0.043 C rms) in range 0 and 1.17 mV rms (0.026 C rms) in range 1, most of it from the input filter.
 
 The model (model/thermo_channel.va, OpenVAF) is fitted at each corner by the model bench from block runs at that corner: the core alone, the unloaded string and the gain stage of each range with the string attached. It is then swept against the transistor channel over both ranges at the trim code and 8 codes either side. The decoder's testbench walks all 64 input vectors through a model of the tap and range switches, and its reset test drives every vector from unknown inputs, on the RTL and on the synthesised gate netlist.
 
-The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches (251 devices), and the follower loop of the core alone, with the op-amp input as its load, has 73.8, 74.8 and 74.7 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 25,841 um2 (thermo_core.area_um2), with the follower capacitor beside the arrays. doc/thermo_core_layout.png shows it.
+The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC and the kit's KLayout deck find no error, netgen LVS matches (251 devices), and the follower loop of the core alone, with the op-amp input as its load, has 73.9, 74.8 and 74.8 degrees of phase margin at tt, ss_cold and ff_hot on the extraction (limit 55 degrees). Its area is 25,841 um2 (thermo_core.area_um2), with the follower capacitor beside the arrays. doc/thermo_core_layout.png shows it.
 
 | planted fault | what it does | caught by |
 |---|---|---|
-| startup_leg_open | cuts the start-up leg in the bias schematic and the layout script alike; the core is redrawn and extracted | startup_r1 (300 us at every corner) |
-| ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy) | trimmed_error (1.31 to 2.29 C) |
+| startup_leg_open | cuts the start-up leg in the bias schematic and the layout script alike; the core is redrawn and extracted | startup_r1 (230 us, the end of every run, at every corner) |
+| ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy, op-amp before the ripple repair) | trimmed_error (1.47 to 1.93 C) |
 | trim_bits_swapped | swaps trim[1] and trim[2] in the decoder's tap select; the decoder netlist is rebuilt | logic_bench (128 failed checks) |
 | lvt_implant_off | leaves the lvt implant off M1 in the layout script | LVS of the core |
 
-The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
+The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds, op-amp before the ripple repair) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
-`signoff/pending` lists three rows. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). supply_ripple misses its 0.02 C/mV by about five times in range 0. An op-amp with cascode compensation and an RC filter before its input met it (0.0168 C/mV worst on the extracted core) but was not landed, because its channel DC sweeps were too slow for CI (design notes, repairs of the drawn channel). CI's own time is the third row.
+`signoff/pending` lists one row. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core).
+
+### CI time
+
+The run above took 1,533 s of wall time (`ci time`, printed by `.ci/run`) and 153 CPU-minutes of user and system time (`times` at the end of `.ci/run`, 149.7 and 3.0 minutes), within the 30 minutes on 8 cores and 180 CPU-minutes that CI is kept to. A 2-core machine would need about 80 minutes, inside CI's 120-minute limit. The sign-off of the channel took 1,010 s for its rows and 491 s for its three faults, which run after the rows. Under the sign-off's simulator settings every DC point of the channel is a full operating-point search of 4 to 7 s, so the benches solve only the points their figures need (design notes, operating-point searches). `make bench_times` prints the seconds and gmin-stepping fallbacks of every run folder of the last sign-off run, and `.ci/run` prints it at the end, also when it fails. The model bench runs three transistor sweeps at a time, so its seconds are those of three simulations side by side. In this run:
+
+| bench, seconds (gmin fallbacks) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| function | 104 s (3) | 104 s (3) | 94 s (3) |
+| linearity | 96 s (15) | 98 s (15) | 105 s (15) |
+| trim | 284 s (37) | 264 s (37) | 305 s (37) |
+| untrimmed, 30 seeds | 927 s (97) | 915 s (95) | 988 s (111) |
+| supply | 61 s (8) | 68 s (8) | 69 s (8) |
+| span | 273 s (34) | 244 s (31) | 281 s (34) |
+| loop | 183 s (15) | 164 s (15) | 172 s (15) |
+| startup | 261 s (7) | 244 s (6) | 257 s (6) |
+| power | 18 s (1) |  |  |
+| ripple | 93 s (8) | 104 s (8) | 97 s (8) |
+| model | 236 s (67) | 224 s (67) | 226 s (67) |
+| flow | 130 s (0) |  |  |
+| logic | 1 s (0) |  |  |
+| fault ladder_node_moved (trim) | 251 s (37) | 259 s (37) | 234 s (37) |
+| fault startup_leg_open (startup) | 174 s (5) | 187 s (7) | 150 s (6) |
+| all runs of the channel, added up | 8948 s (1010) | | |
 
 ## Pins
 
@@ -66,7 +89,7 @@ The kit's models carry no drift of the lvt threshold against the standard one, w
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
 | vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
 
-The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 6.8 and 22.2 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 6.8 codes at the low end and 8.8 at the high end, so vref must lie within -8.4 and +6.5 mV of 1.2 V (about 0.5 %), less whatever lvt drift uses.
+The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 7.8 and 21.3 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 7.8 codes at the low end and 9.7 at the high end, so vref must lie within -9.3 and +7.5 mV of 1.2 V (about 0.7 %), less whatever lvt drift uses.
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope.
 
@@ -77,7 +100,7 @@ The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilo
     make typical      # the main job: the whole channel at tt, trim and reading of both ranges
     make check        # the test command: build the decoder netlist and the core layout, run the tests, check capm.10 on the core, then signoff run on every configuration, side by side
 
-`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make check`. One whole run of `.ci/run` on a clean clone of commit 62ac32d with an empty HOME and 8 cores printed `ci time: 2488 s` (about 41 minutes) and used 13,893 s of user time (232 CPU-minutes, `/usr/bin/time -v`). The channel's rows took 1,732 s and its three planted faults 732 s, run side by side. This is over the 30 minutes on 8 cores and 180 CPU-minutes that CI is kept to, and a 2-core machine would need close to its 120-minute limit. The channel's DC sweeps (span and model benches) fall back to gmin stepping at nearly every point and took about 9 minutes a corner in this run. The cause was not found in this session, and the item stands in signoff/pending.
+`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. `make bench_times` prints the seconds and gmin-stepping fallbacks of each simulation of the last sign-off run. CI runs `.ci/run`, which installs what it uses, prints signoff/pending, calls `make check` and then prints `make bench_times`, its wall time and its CPU time (CI time, above).
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
