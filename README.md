@@ -125,7 +125,7 @@ The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilo
 | model | the Verilog-A model of the channel |
 | flow | the stock OpenROAD flow configuration of the trim decoder, its script, its corner timing and the proof against the channel's netlist |
 | benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C`, and the crossing corners of `make crossings` |
-| tools | table and design-point scripts, netlist generators and their wire loads, the decoder netlist writer, the datasheet plots |
+| tools | table and design-point scripts, netlist generators and their wire loads, the decoder netlist writer, the datasheet plots, the bench times of a sign-off run |
 | tests | tests of the project's own measurements and scripts; `tests/cases` holds their inputs, `tests/faults` the planted faults |
 | signoff | the sign-off configurations of the channel and of the drawn core, their locked limits and the pending list |
 | doc | the datasheet and its curves, design notes, design review, the Vs and layout pictures |
