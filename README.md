@@ -52,7 +52,7 @@ The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC an
 
 The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds, op-amp before the ripple repair) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
-`signoff/pending` lists one row. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core).
+`signoff/pending` lists one row of the channel. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). The list also names every cell, row and fault of the slope converter and the sleep mode, none of which is built yet.
 
 ### CI time
 
