@@ -9,10 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DECODER := build/trim_decoder/trim_decoder.spice
 CORE_GDS := build/layout/thermo_core.gds
 MODEL := build/model/thermo_channel.osdi
+CONTROL := build/slope_control/slope_control.spice
+COSIM := build/slope_control/slope_control.vvp
 
-.PHONY: all decoder model logic layout layout_png capm_rule datasheet_plots tables transfer typical crossings flow skew test signoff check bench_times clean
+.PHONY: all decoder control model logic control_logic layout layout_png capm_rule datasheet_plots tables transfer typical crossings flow skew test signoff check bench_times clean
 
-all: decoder model
+all: decoder control model
 
 decoder: $(DECODER)
 
@@ -21,6 +23,19 @@ $(DECODER): rtl/trim_decoder.sv rtl/trim_decoder.tcl tools/decoder_spice.py tool
 	yosys -q -c rtl/trim_decoder.tcl -l build/trim_decoder/yosys.log
 	$(PYTHON) tools/decoder_spice.py build/trim_decoder/trim_decoder.json \
 	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+# the converter's control logic: gate netlist as SPICE, and the compiled RTL that d_cosim runs in the benches
+control: $(CONTROL) $(COSIM)
+
+$(CONTROL): rtl/slope_control.sv rtl/slope_control.tcl tools/decoder_spice.py tools/netlist_text.py tools/wire_loads.py
+	mkdir -p build/slope_control
+	yosys -q -c rtl/slope_control.tcl -l build/slope_control/yosys.log
+	$(PYTHON) tools/decoder_spice.py build/slope_control/slope_control.json \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@ --top slope_control
+
+$(COSIM): rtl/slope_control.sv
+	mkdir -p build/slope_control
+	iverilog -g2012 -o $@ rtl/slope_control.sv
 
 model: $(MODEL)
 
@@ -31,6 +46,10 @@ $(MODEL): model/thermo_channel.va
 # decoder testbench and reset test in Icarus, on the RTL and the gate netlist (logs in build/logic)
 logic: decoder
 	$(PYTHON) benches/logic/run_logic.py
+
+# the same for the converter's control logic (logs in build/logic_control)
+control_logic: control
+	$(PYTHON) benches/logic/run_control.py
 
 # the script takes a second, so the core is always redrawn and a patched copy never keeps a stale GDS
 layout:
@@ -58,9 +77,11 @@ tables:
 transfer: decoder
 	signoff sim benches/blocks/channel.toml transfer_fit --corner tt
 
-# the main job: the whole channel at typical
-typical: decoder layout
+# the main job: the whole channel at typical, then one on-demand conversion from sleep at 37 C,
+# which prints its code and the temperature it reads
+typical: decoder control layout
 	signoff sim signoff/thermo.toml function --corner tt
+	signoff sim signoff/thermo.toml convert --corner tt --at reading=0
 
 # block benches at the crossing corners of benches/blocks/crossings.toml, one run at a time;
 # CROSSINGS="core_loop --corner slow_hot" narrows it to some benches and corners
@@ -80,7 +101,7 @@ test:
 
 # every configuration runs even when one fails, so a failing channel never hides the core's verdict;
 # they run side by side, so the core's short run finishes inside the channel's
-signoff: decoder model layout
+signoff: decoder control model layout
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); signoff run $$config > build/logs/signoff_$$name.log 2>&1 & \
 	  echo "$$! $$config"; done > build/logs/signoff_jobs; \
@@ -88,7 +109,7 @@ signoff: decoder model layout
 	for config in $(CONFIGS); do echo "== $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; done; \
 	exit $$status
 
-check: decoder model layout test capm_rule signoff
+check: decoder control model layout test capm_rule signoff
 
 # seconds and gmin-stepping fallbacks of every simulation of the last sign-off run
 bench_times:

@@ -6,7 +6,8 @@ loop: op-amp loop gain in both ranges, the follower loop of the cell mirror and 
 .include spice/thermo_channel.spice
 
 * channel with its three loops open
-xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out iref_gate thermo_channel_open
+xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout vdd vlo vhi vbn x xf amp_out iref_core iref_gate
++ thermo_channel_open
 
 * follower loop probe, x to xf
 vfollower xf x dc 0 ac 0
@@ -16,8 +17,8 @@ ifollower 0 xf dc 0 ac 0
 vamplifier vout amp_out dc 0 ac 0
 iamplifier 0 vout dc 0 ac 0
 
-* iref loop probe, iref to the helper's gate
-vbias iref_gate iref dc 0 ac 0
+* iref loop probe, the inner iref net to the helper's gate
+vbias iref_gate iref_core dc 0 ac 0
 ibias 0 iref_gate dc 0 ac 0
 
 * output capacitance of the chip's iref source, up to the 10 pf that the pin allows

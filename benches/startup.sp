@@ -1,8 +1,19 @@
-startup: 10 us ramp of supply and references from all nodes at zero, a late iref and a start from the cell's off state
+startup: 10 us ramp of supply and references from all nodes at zero, a late iref, a start from the cell's off state and a wake from sleep
 .param code=16 rng=1 ramp=1 supply={vdd} current=2u delay=0 held=0
+.param asleep=0 wake_time=5u xsleep=0 gsleep=0 vssleep=0
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 .include benches/transfer.inc
-.include benches/channel.inc
+.include spice/thermo_core.spice
+.include spice/thermo_channel.spice
+
+* the open channel joined as thermo_channel joins it, with wake brought out to a pin
+.subckt startup_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout wake
+xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout wake vlo vhi vbn x x vout iref_core
++ iref_core thermo_channel_open
+.ends startup_channel
+
+xdut vdd 0 vref iref trim0 trim1 trim2 trim3 trim4 range vout wake startup_channel
+.include benches/sample_load.inc
 
 * with ramp = 0 every source sits at its final value, for the operating point
 vsupply vdd 0 pwl(0 {supply*(1 - ramp)} 10u {supply})
@@ -23,8 +34,14 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 rrange range_source range 1k
 
+* wake follows the supply, except in the runs from sleep, where it steps up at wake_time
+vwake wake_level 0 pwl(0 {1 - asleep} {wake_time} {1 - asleep} {wake_time + 10n} 1)
+bwake wake 0 v = v(vdd)*v(wake_level)
+
 * the off state of the cell with the supply up: mirror gate and x at the rail, no current
-.ic v(xdut.x)={held*supply} v(xdut.xchannel.g)={held*supply} v(xdut.xchannel.vs)=0
+* a run from sleep holds these nets at the values of its own sleep operating point instead
+.ic v(xdut.x)={asleep == 1 ? xsleep : held*supply} v(xdut.xchannel.g)={asleep == 1 ? gsleep : held*supply}
++ v(xdut.xchannel.vs)={asleep == 1 ? vssleep : 0}
 vcorner corner_vdd 0 {vdd}
 bcorner corner_temp 0 v = temper
 
@@ -48,20 +65,27 @@ let stop = 0
 let index = 0
 let heldvalue = 0
 let rampvalue = 1
-let settle = vector(8)*0
-let expects = vector(8)*0
-let bands = vector(8)*0
+let asleepvalue = 0
+let wakevalue = 5e-6
+let origin = 0
+let start_x_expected = 0
+let start_g_expected = 0
+let start_vs_expected = 0
+let sleep_vout = 0
+let settle = vector(10)*0
+let expects = vector(10)*0
+let bands = vector(10)*0
 let source = 0
-let final = vector(8)*0
-let ripple = vector(8)*0
+let final = vector(10)*0
+let ripple = vector(10)*0
 let leg_gate_70c = 0
 op
 let cornervdd = v(corner_vdd)
 let cornertemp = v(corner_temp)
 
-* eight runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state,
-* then range 0 with iref 100 us late and from the off state
-while index < 8
+* ten runs: range 0, range 1, range 1 at 1.98 v, iref 100 us late, iref absent, off state,
+* then range 0 with iref 100 us late and from the off state, and both ranges from sleep
+while index < 10
   let rangepin = 1
   let supplyvalue = cornervdd
   let currentvalue = 2e-6
@@ -70,6 +94,7 @@ while index < 8
   let stop = 230e-6
   let heldvalue = 0
   let rampvalue = 1
+  let asleepvalue = 0
   if index = 0
     let rangepin = 0
   end
@@ -98,11 +123,30 @@ while index < 8
     let heldvalue = 1
     let rampvalue = 0
   end
+
+  * every supply and reference up from t = 0 with the channel asleep; the run ends 230 us after wake
+  if index = 8
+    let asleepvalue = 1
+    let rampvalue = 0
+    let stop = wakevalue + 230e-6
+  end
+  if index = 9
+    let rangepin = 0
+    let asleepvalue = 1
+    let rampvalue = 0
+    let stop = wakevalue + 230e-6
+  end
+  let origin = delayvalue
+  if asleepvalue > 0.5
+    let origin = wakevalue
+  end
   alterparam rng = $&rangepin
   alterparam supply = $&supplyvalue
   alterparam current = $&currentvalue
   alterparam delay = $&delayvalue
   alterparam held = 0
+  alterparam asleep = 0
+  alterparam wake_time = $&wakevalue
 
   * die temperature
   * range 1 starts at 37 c, inside its window, because at 0 c and 70 c it settles onto a clipped rail
@@ -127,6 +171,12 @@ while index < 8
     let source = 0
   end
   if index = 7
+    let source = 0
+  end
+  if index = 8
+    let source = 1
+  end
+  if index = 9
     let source = 0
   end
   if source < index
@@ -154,10 +204,37 @@ while index < 8
   * uic charges the capacitors as if each unset node sat at 0 and put the mirror gate at 3.6 v
   alterparam ramp = $&rampvalue
   alterparam held = $&heldvalue
+
+  * sleep state
+  * a plain op ignores .ic and finds the sleep state; the .ic then holds x, g and vs at those values
+  * through the transient's own operating point, which would otherwise pin them at 0
+  let start_x_expected = heldvalue*supplyvalue
+  let start_g_expected = heldvalue*supplyvalue
+  let start_vs_expected = 0
+  if asleepvalue > 0.5
+    alterparam asleep = 1
+    reset
+    option temp = $&dietemp
+    save vsample xdut.xchannel.vs xdut.x xdut.xchannel.g
+    op
+    let sleep_vout = 1
+    let sleep_vout = abs(v(vsample))
+    if sleep_vout > 10e-3
+      echo "run $&index is not asleep at its operating point: the output sits at $&sleep_vout V"
+      quit 1
+    end
+    let start_x_expected = v(xdut.x)
+    let start_g_expected = v(xdut.xchannel.g)
+    let start_vs_expected = v(xdut.xchannel.vs)
+    alterparam xsleep = $&start_x_expected
+    alterparam gsleep = $&start_g_expected
+    alterparam vssleep = $&start_vs_expected
+  end
+
   reset
   option temp = $&dietemp
   save vsample xdut.xchannel.vs xdut.x xdut.xchannel.g
-  if heldvalue > 0.5
+  if heldvalue + asleepvalue > 0.5
     tran 0.2u $&stop 0 1u
   else
     tran 0.2u $&stop 0 1u uic
@@ -179,7 +256,7 @@ while index < 8
   let start_x = v(xdut.x)[0]
   let start_g = v(xdut.xchannel.g)[0]
   let start_vs = v(xdut.xchannel.vs)[0]
-  let start_error = abs(start_x - heldvalue*supplyvalue) + abs(start_g - heldvalue*supplyvalue) + abs(start_vs)
+  let start_error = abs(start_x - start_x_expected) + abs(start_g - start_g_expected) + abs(start_vs - start_vs_expected)
   if start_error > 1e-3
     echo "run $&index starts $&start_error V away from its initial state: a net set by .ic is missing or not held"
     quit 1
@@ -191,8 +268,8 @@ while index < 8
     let const.settle[index] = 0
   else
     let outside = abs(v(vsample) - expected) gt band
-    let const.settle[index] = vecmax(outside*time) - delayvalue
-    let late = time gt (delayvalue + 150e-6)
+    let const.settle[index] = vecmax(outside*time) - origin
+    let late = time gt (origin + 150e-6)
     let vsmax = vecmax(v(xdut.xchannel.vs)*late)
     let vsmin = vecmin(v(xdut.xchannel.vs)*late + 10*(1 - late))
     let const.ripple[index] = vsmax - vsmin
@@ -207,6 +284,7 @@ alterparam rng = 0
 alterparam supply = $&cornervdd
 alterparam current = 2e-6
 alterparam delay = 0
+alterparam asleep = 0
 reset
 option temp = 70
 save xdut.xchannel.sd
@@ -219,6 +297,7 @@ echo "leg_gate_70c_mv = $&leg_gate_70c"
 let settle_r0_ramp = 1e6*const.settle[0]
 let settle_r0_late = 1e6*const.settle[6]
 let settle_r0_off = 1e6*const.settle[7]
+let settle_r0_sleep = 1e6*const.settle[9]
 let settle_r0 = settle_r0_ramp
 if settle_r0_late > settle_r0
   let settle_r0 = settle_r0_late
@@ -226,12 +305,16 @@ end
 if settle_r0_off > settle_r0
   let settle_r0 = settle_r0_off
 end
+if settle_r0_sleep > settle_r0
+  let settle_r0 = settle_r0_sleep
+end
 
 * range 1 adds the ramp at 1.98 v
 let settle_ramp = 1e6*const.settle[1]
 let settle_high = 1e6*const.settle[2]
 let settle_late = 1e6*const.settle[3]
 let settle_off = 1e6*const.settle[5]
+let settle_r1_sleep = 1e6*const.settle[8]
 let settle_r1 = settle_ramp
 if settle_high > settle_r1
   let settle_r1 = settle_high
@@ -242,17 +325,22 @@ end
 if settle_off > settle_r1
   let settle_r1 = settle_off
 end
+if settle_r1_sleep > settle_r1
+  let settle_r1 = settle_r1_sleep
+end
 let ripple_mv = 1000*vecmax(const.ripple)
 let vout_no_iref = const.final[4]
 echo "settle_r0_us = $&settle_r0"
 echo "settle_r0_ramp_us = $&settle_r0_ramp"
 echo "settle_r0_late_iref_us = $&settle_r0_late"
 echo "settle_r0_off_us = $&settle_r0_off"
+echo "settle_r0_sleep_us = $&settle_r0_sleep"
 echo "settle_r1_us = $&settle_r1"
 echo "settle_r1_ramp_us = $&settle_ramp"
 echo "settle_high_supply_us = $&settle_high"
 echo "settle_late_iref_us = $&settle_late"
 echo "settle_off_us = $&settle_off"
+echo "settle_r1_sleep_us = $&settle_r1_sleep"
 echo "vs_ripple_mv = $&ripple_mv"
 echo "vout_no_iref_v = $&vout_no_iref"
 

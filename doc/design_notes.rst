@@ -910,8 +910,139 @@ The untrimmed bench takes the code that nulls the 37 C error from a line through
 
 The trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, the condition of the specification's trim-range row. A die at the mean code is covered from -3.4 to +3.1 mV. Both ends are interpolated linearly between the drifts that were run. Each mV of drift moves the reading by 2.5 to 2.7 C, so one sigma of the kit's own drift (6 mV) moves it by 15 to 16 C and leaves a trimmed error of 6.8 to 7.8 C. The trim covers about a third of that sigma with the mismatch margin kept. Only tt was run, and the standard devices' own drift was not applied.
 
+Slope converter
+---------------
+
+The converter times one ramp against three levels sampled on the channel's own 2 pF capacitor Cs: Vlo, the channel output and Vhi. Each phase first auto-zeroes the comparator, so that top sits at the comparator's own trip point while Cs's bottom plate follows the selected level and the ramp is held at vss. The auto-zero then opens, the bottom plate is switched to vss, and top falls by Cs/Ctot times the level. The ramp, coupled into top through Cr (4 pF), brings top back to the trip point when Cr times the ramp equals Cs times the level. The count from the ramp's release to the comparator's decision is thus proportional to the level, and the ramp's slope and start, the clock, and the comparator's offset and delay cancel in the ratio 1024 (N_in - N_lo) / (N_hi - N_lo). Cr is twice Cs, so the ramp spans half the input (0 to 0.75 V for 0 to 1.5 V) and top falls by at most about 0.45 V.
+
+Vlo is the string node 10 units above vss and Vhi the node 4 units below vref (0.1975 V and 1.1210 V at vref = 1.2 V, from the string's design ratios in tools/gen_trim_string.py), so the code is ratiometric to vref as the trim is. A reading uses those nominal levels and the nominal line of its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - design
+   * - slope_sampler
+     - the channel's 1 kOhm and Cs (two 22.4 um MIM units), input switches (lvt transmission gates for vin and Vhi, an NMOS for Vlo), an NMOS that holds the bottom plate at vss, and Cr (four units of Cs's size, so the ratio holds over the MIM spread); every MIM's top plate is on top
+   * - slope_ramp
+     - one vbn unit (0.5 uA) into a cascoded pfet_01v8_lvt mirror, a 1/50 source of ten 2/6 units in series (about 10 nA) with its cascode, charging 6.6 pF of MIM plus about 1.4 pF of load; an NMOS 0.42/1 resets it to vss
+   * - slope_comparator
+     - eight lvt PMOS input units on four vbn units (2 uA), so the trip point sits about 0.5 V below vdd and top never nears a junction's forward bias; an NMOS and PMOS auto-zero pair; a quarter-size replica as the second stage, whose balance follows the auto-zeroed level; a level stage and an inverter; a weak stack that parks every node at a rail when vbn is clamped
+   * - slope_control
+     - the sequencer (wake wait of 512 clocks, three phases of 128 auto-zero clocks and a count of up to 4095), three count registers and a restoring divider of 12 clocks; synthesised to 699 sky130_fd_sc_hd cells (6,629 um2, 122 flip-flops)
+
+Block figures, schematic, from the block benches (``signoff sim benches/blocks/NAME.toml BENCH --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (config, bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ramp slope at 37 C, V/ms (ramp, slope_ramp_tran)
+     - 1.250
+     - 1.101
+     - 1.435
+   * - ramp nonlinearity from 0.075 to 0.70 V against its end-point line, mV (ramp, slope_ramp_tran)
+     - 0.015
+     - 0.015
+     - 0.015
+   * - ramp span to a 1 % slope loss, V (ramp, slope_ramp_tran)
+     - 1.49
+     - 1.32
+     - 1.65
+   * - ramp current against the reset switch's leakage (ramp, slope_ramp_leak)
+     - 12,962
+     - 14,057
+     - 4,559
+   * - sampler nonlinearity over 0.15 to 1.40 V, input-referred, mV (sampler, sampler_step)
+     - 4e-6
+     - 6e-6
+     - 3e-4
+   * - comparator trip point, V (comparator, comparator_tran)
+     - 1.299
+     - 0.988
+     - 1.637
+   * - comparator delay at Vsel 0.2, 0.7 and 1.4 V, ns (comparator, comparator_tran)
+     - 438 to 439
+     - 405 to 406
+     - 448 to 449
+   * - comparator noise at top in its deciding state, uV rms (comparator, comparator_noise)
+     - 57.5
+     - 53.4
+     - 71.6
+   * - comparator supply current while counting, uA (comparator, comparator_tran)
+     - 2.45
+     - 2.40
+     - 2.50
+
+The sampler's own figures are near zero only because nothing but linear capacitors sits on top: a trial 20 um2 junction on top raised its nonlinearity to 0.067 mV input-referred, so the comparator's auto-zero switch is minimum size. The kit's MIM model is an ideal capacitor, so the MIM's own voltage coefficient is not in these figures. The comparator and linearity benches run with gmin = 1e-15: with the default gmin of 1e-12 S on every junction, top drifted by -211 uV/ms at a Vlo phase and -69 uV/ms at a 1.4 V phase at ff_hot, a level-dependent drift that read as nonlinearity. The comparator's bench also runs at reltol = 1e-5, at which its phases scattered by less than 50 ns. The linearity bench keeps the sign-off's reltol = 1e-4: rerun as plain ngspice in a copy of its tt run folder, it read the same 17 codes as at 1e-5 (inl_lsb 1.3125, inl_analog_lsb 0.505 against 0.498 LSB) in 138 s of CPU against 277 s; steps of up to 2 us gained 5 % and left the slot-end windows without a time point.
+
+Control logic in the benches
+   Every converter bench runs rtl/slope_control.sv in Icarus through d_cosim (benches/control.inc), with a d_osc clock in the event domain, so the analog solver steps with the ramp and the switch edges and not with the clock. Three facts of d_cosim set the logic's timing. When an output of the Icarus image changes more than d_cosim's delay before the analog time that Icarus has reached, d_cosim cuts the analog step back, the solver then often steps to a time before the change, and the shim prints "time reversal" errors, which void a sign-off run; a delay longer than the steps around a change avoids the cut. An output change that comes inside the delay of the one before it was lost (the auto-zero's fall never reached the analog side with a 1 us delay). So d_cosim's delay is 480 ns, and the logic registers every output and keeps every change at least two clocks after the one before; the logic testbench checks that spacing. All outputs land 480 ns after their clock edges, a constant offset of about two counts in every phase. Last, d_cosim runs one analysis a session: a second analysis re-initialises the image ("This VVP simulation has already run and can not be reused"), so a bench with the logic has exactly one transient, and the whole-sensor bench is a script that runs its trim search and its conversion as two ngspice runs.
+
+Comparator chatter
+   While top floats at the trip point, between the auto-zero's opening and the bottom plate's switch to vss, the comparator's output toggles for about a microsecond. The logic ignores cmp for 8 clocks after the ramp's release and counts a crossing only after cmp has been seen low; cmp still high at the end of the blank is a crossing there (an input at or below vss reads code 0).
+
+Conversion timing
+   One whole-sensor conversion was timed at tt before the bench list was fixed: reading 0 (37 C, range 1, the trim code from the channel's DC output, start at 2 us from sleep at t = 0, extracted core), ``signoff sim signoff/thermo.toml convert --corner tt``, with four such jobs and other simulations side by side on 8 cores. The trim search (two DC points) took 29 s and the conversion transient about 190 s (4,733 time points, start to done 1.10 ms). The same conversion deck, rerun as plain ngspice in a copy of its run folder, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - transient settings
+        - time points
+        - CPU time
+        - code
+      * - reltol 1e-4, steps to 0.48 us
+        - 6,793
+        - 285 s
+        - 616
+      * - reltol 1e-3 with KLU, steps to 0.48 us
+        - 4,748
+        - 184 s
+        - 615
+      * - reltol 1e-3 with KLU, steps to 2 us (the bench)
+        - 2,332
+        - 129 s
+        - 614
+
+   Two codes are 0.04 C in range 1. With reltol 1e-4 and no KLU, a 300 us stretch of the same transient took 171 s, 153 s with KLU. The bench list therefore keeps four whole-sensor conversions a corner, each its own job, and the linearity bench runs the converter alone.
+
+Sleep mode
+   power_switch makes sleep from wake, passes iref from the pin to the inner net through a PMOS (on when awake, about 6 mV at 2 uA), holds the pin at vdd through a weak stack, clamps the inner iref net and vbn to vss and g to vdd, and takes the string off vref through eight lvt PMOS units (177 to 220 Ohm over the corners and 0 to 70 C against the string's 120 kOhm, a fixed share of vref that the trim takes up). The op-amp cuts its weak stack, holds sense low, first at vdd and its output at vss. pin_pulls cuts both of its stacks at vdd and holds the pull-down gate low. The trim decoder meets each pin with wake in an and2 of its own (a kept submodule at synthesis), so a pin left floating in sleep draws no crowbar current. Every channel bench runs with these devices present and awake.
+
+Sleep current by block
+   At tt the sensor draws 2.05 nA in sleep: 0.42 nA from vdd into the analog blocks and 1.65 nA of the control logic's Liberty leakage at tt (``signoff sim signoff/thermo.toml sleep --corner tt``, extracted core; the Liberty figure is printed apart because d_cosim draws no current). vref and iref give nothing measurable (below 0.01 nA), and the pins' drivers 0.002 nA. Of the analog share, the block benches give the converter's parts at tt, 37 C: the comparator 0.036 nA, the ramp 0.009 nA and the sampler 0.002 nA, which leaves about 0.37 nA for the channel with its sleep switches. At ss_cold the sensor draws 1.94 nA and at ff_hot 5.80 nA, of which 4.16 nA is analog (``--corner ss_cold`` and ``--corner ff_hot``). The iref hold is a weak stack: with the chip mirror's own supply 20 mV above vdd, 7.2 nA flows through it into vdd at tt (printed by the bench as iref_20mv_offset_na, not judged).
+
+Energy of a reading
+   One on-demand reading at 37 C (range 1, code 16) takes 96.2 nJ at tt: 63.8 nJ from vdd, vref and iref between the start and the return to sleep, and 32.4 nJ of the logic's switching energy from its Liberty, 31.1 nJ of it the clock of its 122 flip-flops (``signoff sim signoff/thermo.toml conv_energy --corner tt``, extracted core). The channel draws about 57 uW awake, so most of the analog share is the 128 us wake wait and the three phases. Gating the clock of the idle registers is the plain way towards the 50 nJ stretch limit.
+
 Design failures
 ---------------
+
+d_cosim time reversal
+   With d_cosim's default output delay of 1 ns, every output change of the Icarus image came more than the delay before the analog time that Icarus had reached, so d_cosim cut the analog step back, the solver stepped short of the change, and the shim printed "time reversal" errors (50 in one conversion), which void a sign-off run. An output delay of 480 ns, longer than the steps around an output change, removed them.
+
+Lost control outputs
+   With a 1 us output delay the auto-zero rose but never fell on the analog side: the select's change 250 ns later replaced the pending one. The logic now registers every output and spaces every change two clocks apart, with the delay at 480 ns; the testbench fails 134 checks when the open steps take one clock.
+
+One analysis a session
+   The first whole-sensor bench took its trim from DC points and then ran the conversion in the same deck. d_cosim re-initialises at every analysis and Icarus cannot run an image twice, so every analysis after the first ran with no logic at all. The bench is now a script that runs the trim and the conversion as two ngspice runs.
+
+False crossing after the auto-zero
+   The first converter run read code 2047 for 0.8 V: the high-reference phase ended two clocks after the ramp's release, because the comparator chattered while top floated at its trip point and the logic, whose outputs land 480 ns late, saw cmp low and then high inside its first counts. The logic now ignores cmp for 8 clocks and counts only after cmp has been seen low.
+
+Conversions at the corner's temperature
+   The convert script first put ``.options temp`` ahead of the control section, which the header's ``.temp`` overrode, so three readings ran at 27 C and read 27.19 C (error 2.2 to 17.8 C against their targets). The temperature is now set inside the control section. The script also took a deck's own ``error_c = ...`` line for an ngspice error; it now matches ``Error:``.
+
+Decoder pins buffered
+   Flattening the decoder after its pin gates were mapped left the gates' port names as aliases, and Yosys inserted a buffer for each, so every pin reached a buf_1 before its wake gate. The aliases are now hidden before the last clean, and a test checks that every pin reaches only an and2 with wake.
+
+Energy read from a stale logic
+   One energy run read code 2047 in 0.65 ms and met its row with 36.8 nJ, because the control logic was rebuilt under it. The bench now fails unless its code and duration are a reading's, and its measures are checked.
+
 
 Mirror in triode
    The first candidate ran its mirror at W/L 0.6 and 4.2 uA, so the mirror gate fell to 0 V at ss and 0 C and Vs moved 3.7 mV over the supply range. A larger mirror W/L, 3 uA branches and a lower vcp fixed it.

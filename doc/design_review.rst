@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). A review of the landed repairs on a clean clone gave R7-1 to R7-4, and the changes that answer them (the ripple repair landed, benches with fewer operating points, the time record) were reviewed once more, by one reviewer who ran stand-ins, full sweeps and crossings one simulation at a time (R8-1 to R8-6). The last column names the test or run that shows the fault is gone.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). A review of the landed repairs on a clean clone gave R7-1 to R7-4, and the changes that answer them (the ripple repair landed, benches with fewer operating points, the time record) were reviewed once more, by one reviewer who ran stand-ins, full sweeps and crossings one simulation at a time (R8-1 to R8-6). The converter's plan was reviewed before any design work (C1 to C5). The first cut of the converter and the sleep mode changed or filled in that plan in eight places, and one independent reviewer, who read the changes and ran scratch simulations and Icarus runs of their own, found R9-1 to R9-11 in them after the first cut was built. The last column names the test or run that shows the fault is gone.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,83 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - note
      - The noise bench reads both ranges: 0.56 mV rms (0.043 C rms) in range 0 and 1.17 mV rms (0.026 C rms) in range 1 at tt.
      - ``signoff sim benches/blocks/channel.toml noise --corner tt``
+   * - C1
+     - An open iref switch leaves the bench's 2 uA nowhere to go: the pin rises to junction breakdown through an NMOS, or returns the current to vdd through a PMOS's well while the floating inner iref turns the helper on against the vbn clamp, so the sleep figure holds the whole 2 uA.
+     - blocker
+     - The inner iref net is clamped to vss with vbn, a PMOS holds the pin at vdd in sleep, and the sleep, energy and convert benches drive iref from a pfet_01v8 mirror output.
+     - sleep_current (sleep bench)
+   * - C2
+     - Clamping vbn trips the op-amp's bias-loss pull-up, which drives vout to vdd and draws about 0.96 uA through the ladder and the selected tap.
+     - blocker
+     - The op-amp's sleep input cuts the weak stack, holds sense low, first at vdd and vout at vss.
+     - sleep_current; startup_r0 and startup_r1, which now take the start from sleep as well
+   * - C3
+     - The pin pulls stay on in sleep, and d_cosim draws no supply current, so neither the pulls nor the logic's leakage and clock power would show.
+     - blocker
+     - The pull reference and trim4's pull-up are cut at vdd in sleep, the pull-down gate is held low, each decoder pin meets wake in its first gate, and the sleep and energy figures add the logic's Liberty leakage and switching energy, printed apart.
+     - sleep_current and conv_energy; tests/test_logic_bench.py checks that every pin reaches only an and2 with wake in the gate netlist
+   * - C4
+     - The ramp's span did not cover the levels that conv_inl stepped through.
+     - major
+     - The input range is 0.25 to 1.35 V at every corner, and the ramp spans 0 to at least 0.75 V (input-referred 0 to 1.5 V) at every corner.
+     - conv_inl; the ramp's block bench (span 1.32 V at ss_cold)
+   * - C5
+     - The CI time of the conversion benches was not computed, and an analog clock would have made every clock edge a time point.
+     - major
+     - The clock is a d_osc in the event domain, one whole-sensor conversion was timed at tt before the bench list was fixed (design notes), each conversion is its own job and starts in sleep at t = 0, and the converter's faults aim at conv_linearity and conv_logic.
+     - the timing in the design notes and CI's printed time
+   * - R9-1
+     - The iref hold at vdd turned any offset between the chip mirror's own supply and vdd into current: about 15 nA per mV through a 1/0.5 PMOS at tt, 37 C, 29 nA at 2 mV.
+     - major
+     - The hold is a stack of four 0.42/20 PMOS units (about 6 MOhm), so 10 mV of offset drives about 2 nA.
+     - sleep bench (vdd and iref currents printed apart)
+   * - R9-2
+     - conv_inl from single codes at 17 levels carries the counter's and the divider's rounding (up to about 1.7 LSB for an ideal converter), so it can hide a real bow of about 1 LSB.
+     - major
+     - The row keeps the specification's figure (the end-point line of its codes), and the bench also prints inl_analog_lsb, the same line through the unquantized codes of the measured crossing times.
+     - conv_linearity (inl_analog_lsb); tests/test_conv_linearity_measure.py
+   * - R9-3
+     - A converter whose codes never change has a flat end-point line and read 0 LSB, and an unfinished conversion stopped the bench, so the open auto-zero switch could never fail conv_inl as a figure.
+     - major
+     - Codes whose end-point gain lies more than 20 % off the ideal are read against the ideal line, an unfinished conversion reads 2048 LSB, and missing crossings read as no span.
+     - tests/test_conv_linearity_measure.py; the autozero_open fault
+   * - R9-4
+     - The energy bench read a conversion that stopped early (code 2047 in 0.65 ms) as met, and did not check its measures.
+     - major
+     - The run was made while the control logic was rebuilt under it. The bench now fails unless done rose and its code and duration lie in their expected windows, and each measure starts from -1 and is checked.
+     - conv_energy
+   * - R9-5
+     - The energy rows judged the analog energy alone, while the logic's Liberty share is 32 nJ, most of it the clock.
+     - major
+     - The rows judge the sum, and the bench prints the analog and logic parts apart, as the sleep row does with the leakage.
+     - conv_energy, conv_energy_stretch
+   * - R9-6
+     - The 8-clock blank was never exercised: the logic testbench passed with no blank at all.
+     - minor
+     - The testbench's comparator chatters for about 0.8 us after each ramp release, and fails 637 checks without the blank.
+     - conv_logic_bench
+   * - R9-7
+     - An input at or below vss keeps cmp high through the blank, so the count ran to 4095 and the code clipped to 2047 instead of 0.
+     - minor
+     - cmp still high at the end of the blank is a crossing there, and the testbench has that case.
+     - conv_logic_bench
+   * - R9-8
+     - The vlo_vhi_swapped patch had been made against an older RTL and applied only with fuzz.
+     - minor
+     - Remade against the landed RTL; it applies cleanly.
+     - the fault run of conv_logic_bench
+   * - R9-9
+     - A start taken on the clock after done rose left done high for one clock, inside d_cosim's 480 ns delay, so the done pulse would be lost.
+     - note
+     - A start is taken from the second clock in idle, so done stays high two clocks at least. enable is a static pin and moves wake on any edge; no bench toggles it.
+     - the spacing check of the logic testbench
+   * - R9-10
+     - No netlist joins the gate netlist of the control logic to the analog nets, so a wrong port order between them would pass every bench.
+     - minor
+     - Not fixed in this cut: every converter bench joins the RTL through d_cosim. A level with the gate netlist is named among the later work in the design notes.
+     - none yet
+   * - R9-11
+     - The convert bench takes the code nearest the line through the end codes, where the function bench tries the neighbours by transient, and repeats the same trim in each of its four jobs.
+     - note
+     - The string's steps are uniform, so the line gives the nearest code within a small fraction of a step (0.03 C at most at tt). The jobs share no results, as every bench.
+     - convert (trim_fraction and dc_error_c are printed)

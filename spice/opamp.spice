@@ -1,4 +1,4 @@
-.subckt opamp vdd vss inp inn out vbn
+.subckt opamp vdd vss inp inn out vbn sleep wake
 
 * input filter, about 0.6 MOhm and 11 pF (near 25 kHz)
 * the cell's supply ripple peaks near the range-0 loop bandwidth; the filter takes it off the signal input
@@ -123,7 +123,7 @@ Xdamp first vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * bias loss pull-up
 * a missing vbn lets the stack pull sense high, which turns on the pull and drives out to vdd
 * long narrow stack, about 70 nA into sense at 0.3 V (tt, 27 C, stack alone), far below what one vbn unit sinks
-Xweak1 weak_1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xweak1 weak_1 vss weak_cut vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xweak2 weak_2 vss weak_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xweak3 weak_3 vss weak_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xweak4 weak_4 vss weak_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -133,6 +133,14 @@ Xweak7 weak_7 vss weak_6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12
 Xweak8 sense vss weak_7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsense sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpull first sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sleep
+* vbn is clamped in sleep, so the stack is cut and sense held low, or the pull would drive out to vdd
+Xweak_cut weak_cut sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsense_hold sense sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* first at vdd turns the second-stage source off, and out at vss leaves the ladder without current
+Xfirst_hold first wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xout_hold out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 cwire_inp inp vss 3.39f

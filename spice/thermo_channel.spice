@@ -1,25 +1,29 @@
-.subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x xf amp_out iref_gate
+.subckt thermo_channel_open vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout wake vlo vhi vbn
++ x xf amp_out iref_core iref_gate
 
 * sensing core
-xcore vdd vss iref vs vbn x xf g sd iref_gate thermo_core
+xcore vdd vss iref_core vs vbn x xf g sd iref_gate thermo_core
+
+* sleep switches
+xpower vdd vss wake sleep iref iref_core vbn g vref vref_string power_switch
 
 * trim reference
-xstring vref vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
+xstring vref_string vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 xmux vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 + sel28 sel29 sel30 sel31 vtap tap_mux
 
 * gain stage
-xamp vdd vss vs fb amp_out vbn opamp
+xamp vdd vss vs fb amp_out vbn sleep wake opamp
 xladder vdd vss vout vtap fb rsel rselb gain_ladder
 
 * trim and range logic
-xdecoder vdd vss trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+xdecoder vdd vss trim0 trim1 trim2 trim3 trim4 range wake sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24
 + sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
-xpulls vdd vss trim0 trim1 trim2 trim3 trim4 range pin_pulls
+xpulls vdd vss trim0 trim1 trim2 trim3 trim4 range sleep pin_pulls
 
 * estimated wire loads
 cwire_t0 t0 vss 23f
@@ -102,11 +106,18 @@ cwire_trim2 trim2 vss 7.8f
 cwire_trim3 trim3 vss 7.8f
 cwire_trim4 trim4 vss 7.8f
 cwire_range range vss 7.8f
+cwire_wake wake vss 15.6f
+cwire_sleep sleep vss 15.6f
+cwire_iref_core iref_core vss 7.8f
+cwire_vref_string vref_string vss 7.8f
+cwire_vlo vlo vss 7.8f
+cwire_vhi vhi vss 7.8f
 
 .ends thermo_channel_open
 
-* closes the follower loop (x to xf), the op-amp loop (amp_out to vout) and the iref loop (iref to iref_gate),
-* which the loop bench breaks at the open channel's pins
+* closes the follower loop (x to xf), the op-amp loop (amp_out to vout) and the iref loop (iref_core to
+* iref_gate), which the loop bench breaks at the open channel's pins; awake, as the channel's own rows see it
 .subckt thermo_channel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout
-xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout x x vout iref thermo_channel_open
+xchannel vdd vss vref iref trim0 trim1 trim2 trim3 trim4 range vout vdd vlo vhi vbn x x vout iref_core
++ iref_core thermo_channel_open
 .ends thermo_channel

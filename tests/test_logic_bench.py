@@ -184,14 +184,14 @@ def test_shorted_taps_fail(capsys, tmp_path, netlist):
 
 
 def test_both_range_switches_fail(capsys, tmp_path, netlist):
-    rtl = edited(tmp_path, RTL, "assign rselb = ~range;", "assign rselb = range;", "trim_decoder.sv")
+    rtl = edited(tmp_path, RTL, "assign rselb = ~range_awake;", "assign rselb = range_awake;", "trim_decoder.sv")
     code, values = figures(capsys, tmp_path / "out", rtl, netlist)
     assert code == 0
     assert values == {"failures": 64 * 2, "unknown_outputs": 0}
 
 
 def test_floating_output_is_unknown(capsys, tmp_path, netlist):
-    rtl = edited(tmp_path, RTL, "assign rselb = ~range;", "assign rselb = range ? 1'bz : 1'b1;", "trim_decoder.sv")
+    rtl = edited(tmp_path, RTL, "assign rselb = ~range_awake;", "assign rselb = range_awake ? 1'bz : 1'b1;", "trim_decoder.sv")
     code, values = figures(capsys, tmp_path / "out", rtl, netlist)
     assert code == 0
     assert values == {"failures": 32 * 2, "unknown_outputs": 32}
@@ -220,7 +220,7 @@ def test_missing_kit_fails(capsys, tmp_path, monkeypatch, netlist):
 
 
 def test_compile_error_fails(capsys, tmp_path, netlist):
-    rtl = edited(tmp_path, RTL, "assign rsel  = range;", "assign rsel  = range", "trim_decoder.sv")
+    rtl = edited(tmp_path, RTL, "assign rsel  = range_awake;", "assign rsel  = range", "trim_decoder.sv")
     fails_without_figures(capsys, ["--rtl", rtl, "--netlist", netlist, "--out", str(tmp_path / "out")],
                           "does not compile")
 
@@ -229,3 +229,21 @@ def test_simulation_stopped_early_fails(capsys, tmp_path, netlist):
     rtl = edited(tmp_path, RTL, "endmodule", "initial #5 $finish;\n\nendmodule", "trim_decoder.sv")
     fails_without_figures(capsys, ["--rtl", rtl, "--netlist", netlist, "--out", str(tmp_path / "out")],
                           "0 summary lines")
+
+
+def test_every_pin_meets_wake_in_its_first_gate(netlist):
+    # an open pin floats while its pull sleeps, so only a gate that wake holds off may see it
+    pins = {"trim0", "trim1", "trim2", "trim3", "trim4", "range"}
+    cells = run_logic.subcircuits(run_logic.spice_lines(netlist))
+    _, body = cells["trim_decoder"]
+    seen = set()
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes, kind = words[1:-1], words[-1]
+        inputs = [node for node, pin in zip(nodes, cells[kind][0]) if pin in ("A", "B")]
+        for pin in pins & set(nodes):
+            assert kind == "sky130_fd_sc_hd__and2_1" and "wake" in inputs, f"{pin} reaches {words[0]} ({kind})"
+            seen.add(pin)
+    assert seen == pins

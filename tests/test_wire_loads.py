@@ -133,6 +133,8 @@ def test_committed_netlist_is_regenerated(tmp_path, name):
     ("spice/opamp.spice", "opamp"),
     ("spice/pin_pulls.spice", "pin_pulls"),
     ("spice/thermo_channel.spice", "thermo_channel_open"),
+    ("spice/thermo_converter.spice", "thermo_converter"),
+    ("spice/thermo_sensor.spice", "thermo_sensor"),
 ])
 def test_hand_written_loads_follow_table(path, block):
     text = open(os.path.join(ROOT, path)).read()

@@ -63,6 +63,8 @@ HAND_WRITTEN = {
            ("bias_foot", "opamp_local")]
     ),
     "pin_pulls": [("pulldown_gate", "pull_gate")],
+    "thermo_converter": [("ramp", "opamp_array"), ("top", "opamp_local")],
+    "thermo_sensor": [(net, "pin_net") for net in ("sel_in", "sel_lo", "sel_hi", "sample", "rst", "az", "cmp")],
     "thermo_channel_open": (
         [(f"t{index}", "tap_line") for index in range(32)]
         + [(f"sel{index}", "select_line") for index in range(32)]
@@ -71,7 +73,9 @@ HAND_WRITTEN = {
            ("amp_out", "amplifier_output"), ("vout", "pin_net"), ("vref", "pin_net"),
            ("iref", "pin_net")]
         + [(f"trim{index}", "pin_net") for index in range(5)]
-        + [("range", "pin_net")]
+        + [("range", "pin_net"), ("wake", "range_select"), ("sleep", "range_select"),
+           ("iref_core", "pin_net"), ("vref_string", "pin_net"), ("vlo", "tap_output"),
+           ("vhi", "tap_output")]
     ),
 }
 

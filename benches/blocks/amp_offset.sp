@@ -19,7 +19,7 @@ Xtapswitch divided vdd vtap 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as
 * cell stand-in
 vcell vs 0 0.8
 
-Xamp vdd 0 vs fb out vbn opamp
+Xamp vdd 0 vs fb out vbn 0 vdd opamp
 Xladder vdd 0 out vtap fb rsel rselb gain_ladder
 vrsel rsel 0 {vdd}
 vrselb rselb 0 0

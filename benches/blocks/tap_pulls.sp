@@ -4,15 +4,15 @@ vref vref 0 1.2
 
 * open pins, supply through a meter for the idle current
 vmeter vdd vdd_pulls 0
-xpulls vdd_pulls 0 trim0 trim1 trim2 trim3 trim4 range pin_pulls
-xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
-xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
+xpulls vdd_pulls 0 trim0 trim1 trim2 trim3 trim4 range 0 pin_pulls
+xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
+xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 xmux vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 vtap tap_mux
 xrange1 0 rsel 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrange0 0 rselb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * a second copy with every pin driven against its pull through 1 kOhm
-xdriven vdd 0 against0 against1 against2 against3 against4 againstrange pin_pulls
+xdriven vdd 0 against0 against1 against2 against3 against4 againstrange 0 pin_pulls
 vagainst0 drive0 0 {vdd}
 vagainst1 drive1 0 {vdd}
 vagainst2 drive2 0 {vdd}

@@ -21,7 +21,7 @@ TOPS = {
     "trim_decoder_reset": (re.compile(r"(\d+) vectors, (\d+) output bits, (\d+) unknown"), "unknown_outputs", 34),
 }
 
-PORTS = {"trim": ("input", 5), "range": ("input", 1), "sel": ("output", 32), "rsel": ("output", 1), "rselb": ("output", 1)}
+PORTS = {"trim": ("input", 5), "range": ("input", 1), "wake": ("input", 1), "sel": ("output", 32), "rsel": ("output", 1), "rselb": ("output", 1)}
 KIT_VERILOG = ["primitives.v", "sky130_fd_sc_hd.v"]
 # functional models with power pins, so a cell cut off from a supply drives x
 KIT_DEFINES = ["-DFUNCTIONAL", "-DUSE_POWER_PINS", "-DUNIT_DELAY="]
@@ -124,7 +124,8 @@ def tool(name):
     return path
 
 
-def simulate(top, sources, defines, folder):
+def simulate(top, sources, defines, folder, read=None):
+    """Compile and run one top; read takes the top and its log and returns its count."""
     image = folder / f"{top}.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", *defines, "-o", str(image), "-s", top,
                *map(str, sources), str(BENCHES / f"{top}.sv")]
@@ -138,7 +139,7 @@ def simulate(top, sources, defines, folder):
     (folder / f"{top}.log").write_text(log)
     if run.returncode != 0:
         raise LogicBenchError(f"{top} simulation in {folder} exited with {run.returncode}")
-    return read_summary(top, log)
+    return (read or read_summary)(top, log)
 
 
 def kit_models():

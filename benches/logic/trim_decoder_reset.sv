@@ -4,6 +4,7 @@ module trim_decoder_reset;
 
     logic [4:0]  trim;
     logic        range;
+    logic        wake;
     wire  [31:0] sel;
     wire         rsel;
     wire         rselb;
@@ -16,6 +17,7 @@ module trim_decoder_reset;
     trim_decoder dut (
         .trim  (trim),
         .range (range),
+        .wake  (wake),
         .sel   (sel),
         .rsel  (rsel),
         .rselb (rselb)
@@ -26,9 +28,11 @@ module trim_decoder_reset;
         for (int vector = 0; vector < 64; vector++) begin
             trim = 'x;
             range = 1'bx;
+            wake = 1'bx;
             #1;
 
             {range, trim} = vector[5:0];
+            wake = 1'b1;
             #1;
             vectors++;
 

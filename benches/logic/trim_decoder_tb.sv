@@ -72,6 +72,7 @@ module trim_decoder_tb;
     trim_decoder dut (
         .trim  (trim),
         .range (range),
+        .wake  (1'b1),
         .sel   (sel),
         .rsel  (rsel),
         .rselb (rselb)

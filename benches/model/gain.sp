@@ -6,17 +6,17 @@ model gain: closed-loop gain of both ranges with the string attached, op-amp inp
 xcore vdd 0 iref vs vbn x x g sd iref thermo_core
 
 xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 xmux vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 + sel28 sel29 sel30 sel31 vtap tap_mux
-xamp vdd 0 inp fb vout vbn opamp
+xamp vdd 0 inp fb vout vbn 0 vdd opamp
 xladder vdd 0 vout vtap fb rsel rselb gain_ladder
-xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+xdecoder vdd 0 trim0 trim1 trim2 trim3 trim4 range vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
 + sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24
 + sel25 sel26 sel27 sel28 sel29 sel30 sel31 rsel rselb trim_decoder
-xpulls vdd 0 trim0 trim1 trim2 trim3 trim4 range pin_pulls
+xpulls vdd 0 trim0 trim1 trim2 trim3 trim4 range 0 pin_pulls
 .include benches/sample_load.inc
 
 vinput inp_source 0 {vin}

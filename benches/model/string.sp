@@ -3,7 +3,7 @@ model string: unloaded trim taps on the bench reference
 .include benches/drive.inc
 
 xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
-+ t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_string
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 
 .control
 set num_threads=1

@@ -1,13 +1,20 @@
 # Dolmen-thermo
 
-Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of an on-chip single-slope converter through 1 kOhm. The converter times one ramp against Vlo, Vout and Vhi, two taps of the same string and the output, all sampled on that capacitor, and its control logic turns the three counts into an 11-bit code ratiometric to vref. With enable low the IP sleeps, and a start pulse wakes the channel, waits 128 us for it to settle, converts, raises done and returns it to sleep. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. The converter is a first cut on schematics, with no layout yet. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
 
     Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
 
-    iref --> cascode_bias --vcn,vcp,vbn--> thermo_cell --Vs--> (+) opamp ---+--> vout --1k--2p--> ADC
-                 (start-up leg)            (thermo_core)         (-)        |
-    vref --> trim_string --32 taps--> tap_mux --Vtap--> gain_ladder <-------+
-    trim[4:0], range --> pin_pulls, trim_decoder --sel[31:0], rsel, rselb--> tap_mux, gain_ladder
+    code = 1024 * (N_in - N_lo) / (N_hi - N_lo)        Vout = Vlo + code * (Vhi - Vlo) / 1024
+
+    iref --> power_switch --> cascode_bias --vcn,vcp,vbn--> thermo_cell --Vs--> (+) opamp ---+--> vout
+                              (start-up leg)            (thermo_core)         (-)        |       |
+    vref --> power_switch --> trim_string --32 taps--> tap_mux --Vtap--> gain_ladder <--+       |
+                              trim_string --Vlo, Vhi------------------------------+             |
+    trim[4:0], range --> pin_pulls, trim_decoder --sel[31:0], rsel, rselb         |             |
+                                                                                  v             v
+                      vbn --> slope_ramp --ramp--Cr--+        slope_sampler (1k, Cs 2p, switches)
+                                                     +--top--> slope_comparator --cmp--+
+    clk, rst_n, enable, start --> slope_control --wake, az, sample, sel, rst-----------+--> done, code[10:0]
 
 ## Results
 
@@ -84,23 +91,32 @@ The run above took 1,533 s of wall time (`ci time`, printed by `.ci/run`) and 15
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | |
 | vref | input | 1.2 V reference, about 10 uA into the string | |
-| iref | input | 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance | with iref missing, vout goes to the top rail (1.6 V or more) |
+| iref | input | 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance, such as a pfet_01v8 mirror output; in sleep the pin is held at vdd through about 6 MOhm, so a mirror output falls to leakage | with iref missing, vout goes to the top rail (1.6 V or more) |
 | trim0 to trim4 | input | CMOS levels, static | code 16 (trim4 high, the others low) |
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
-| vout | output | 0.25 to 1.35 V, into 1 kOhm and 2 pF | |
+| vout | output | 0.25 to 1.35 V, into the converter's 1 kOhm and 2 pF; held at vss in sleep | |
+| clk | input | 4 MHz CMOS clock; it may stop while the IP sleeps | |
+| rst_n | input | the chip's reset, active low; clears the logic, done and code | |
+| enable | input | static CMOS level; 1 keeps the channel awake (continuous mode), 0 lets it sleep | |
+| start | input | CMOS pulse, at least one clock high, synchronous to clk; ignored during a conversion | |
+| done | output | high once the code is valid, until the clock after the next start is taken | |
+| code0 to code10 | output | the code, valid while done is high, 0 to 2047; it clips at 2047 above about 1.35 V | |
 
 The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 7.8 and 21.3 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 7.8 codes at the low end and 9.7 at the high end, so vref must lie within -9.3 and +7.5 mV of 1.2 V (about 0.7 %), less whatever lvt drift uses.
 
-The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope.
+The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope. From a code, Vout = Vlo + code (Vhi - Vlo) / 1024 with the string's nominal levels Vlo = 0.164603 vref and Vhi = 0.934159 vref (0.197523 V and 1.120991 V at 1.2 V, `benches/converter.inc`).
+
+A conversion from sleep runs as follows. start is taken on the clock after its rising edge, done falls and wake rises, the logic waits 512 clocks for the channel, then takes three phases (Vlo, Vout, Vhi) of 128 auto-zero clocks and a count of the ramp, divides in 12 clocks, raises done and lets the channel sleep. With enable high the wait is skipped. A reading takes 0.95 to 1.32 ms at tt (convert bench), and each phase's count is at most 4095.
 
 ## Using the project
 
 The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilog, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, pytest and gdstk, and the installed sign-off command `signoff`. The sign-off command is the project's sign-off. A run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means every failing item is on the pending list.
 
-    make typical      # the main job: the whole channel at tt, trim and reading of both ranges
+    make typical      # the main job: the whole channel at tt, trim and reading of both ranges, then one
+                      # on-demand conversion from sleep at 37 C, which prints its code and reading
     make check        # the test command: build the decoder netlist and the core layout, run the tests, check capm.10 on the core, then signoff run on every configuration, side by side
 
-`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. `make bench_times` prints the seconds and gmin-stepping fallbacks of each simulation of the last sign-off run. CI runs `.ci/run`, which installs what it uses, prints signoff/pending, calls `make check` and then prints `make bench_times`, its wall time and its CPU time (CI time, above).
+`make model` compiles the Verilog-A model to OSDI in build/model, `make logic` runs the decoder's Icarus testbench and reset test, `make control` synthesises the converter's control logic, writes its gate netlist as SPICE and compiles its RTL for d_cosim in build/slope_control, `make control_logic` runs its testbench and reset test, `make flow` takes the decoder through the stock OpenROAD flow in build/flow, `make skew` runs the lvt drift record (about 20 minutes on 3 cores, written to build/skew/skew.txt), and `make datasheet_plots` redraws the datasheet's curves from the run folders of a sign-off run (it needs matplotlib). `make tables` rebuilds the device tables, the design point and the plot doc/vs_temperature.png (it also needs matplotlib), `make transfer` prints the constants of the nominal lines, `make decoder` synthesises the trim decoder and writes its gate netlist as SPICE in build/, and `make layout` draws the core into build/layout/thermo_core.gds (`make layout_png` also redraws doc/thermo_core_layout.png with KLayout). `make capm_rule` runs the capm.10 lines of the kit's older KLayout deck on the core, a rule that signoff's DRC does not carry. `make bench_times` prints the seconds and gmin-stepping fallbacks of each simulation of the last sign-off run. CI runs `.ci/run`, which installs what it uses, prints signoff/pending, calls `make check` and then prints `make bench_times`, its wall time and its CPU time (CI time, above).
 
 `make crossings` runs the short block benches (core Vs, follower loop and start-up, op-amp DC and loop, tap DC) once at each corner of benches/blocks/crossings.toml, one simulation at a time, and prints one table a bench. It is not part of CI. Its corners cross process, supply, temperature and passives within the specification's ranges.
 
@@ -117,11 +133,12 @@ The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, Icarus Verilo
 | folder | content |
 |---|---|
 | layout | the gdstk script that draws the core, and the script that draws its picture |
-| spice | one subcircuit a block; `thermo_channel.spice` (the open channel, whose two loops close at its pins, and thermo_channel, which closes them) and `thermo_core.spice` are the levels above |
-| rtl | the trim decoder and its synthesis script |
-| benches | the channel benches of the sign-off run, the nominal lines and the pin drive |
+| spice | one subcircuit a block; `thermo_channel.spice` (the open channel, whose loops close at its pins, and thermo_channel, which closes them and ties wake high), `thermo_core.spice`, `thermo_converter.spice` and `thermo_sensor.spice` (channel and converter, with the control nets as pins) are the levels above |
+| rtl | the trim decoder, the converter's control logic and their synthesis scripts |
+| benches | the channel and converter benches of the sign-off run, the nominal lines, the converter's references, the pin drive and the control logic's d_cosim include |
+| benches/convert | the whole-sensor bench: its trim deck, its conversion deck and the script that runs them |
 | benches/model | the model bench: block decks, the transistor and model sweeps, and the fit |
-| benches/logic | the decoder's Icarus testbench, reset test and their script |
+| benches/logic | the Icarus testbenches and reset tests of the decoder and the control logic, and their scripts |
 | model | the Verilog-A model of the channel |
 | flow | the stock OpenROAD flow configuration of the trim decoder, its script, its corner timing and the proof against the channel's netlist |
 | benches/blocks | design-time block benches, run with `signoff sim benches/blocks/NAME.toml BENCH --corner C`, and the crossing corners of `make crossings` |
