@@ -1040,6 +1040,9 @@ Conversions at the corner's temperature
 Decoder pins buffered
    Flattening the decoder after its pin gates were mapped left the gates' port names as aliases, and Yosys inserted a buffer for each, so every pin reached a buf_1 before its wake gate. The aliases are now hidden before the last clean, and a test checks that every pin reaches only an and2 with wake.
 
+Model without the string switch
+   With the sleep switches in the channel, the model bench read 1.14 C against its 0.3 C limit at tt, because its string and gain decks fed the string straight from vref while the channel reaches it through the string switch: about 1.9 mV across 0.2 kOhm at 10 uA, a 0.16 % scale of every tap, 48 mV at the range-1 output. Both decks now reach the string through the awake switch, and the model agrees within 0.11 C at tt (``signoff sim signoff/thermo.toml model --corner tt``).
+
 Energy read from a stale logic
    One energy run read code 2047 in 0.65 ms and met its row with 36.8 nJ, because the control logic was rebuilt under it. The bench now fails unless its code and duration are a reading's, and its measures are checked.
 

@@ -5,7 +5,10 @@ model gain: closed-loop gain of both ranges with the string attached, op-amp inp
 * the core only biases the op-amp here
 xcore vdd 0 iref vs vbn x x g sd iref thermo_core
 
-xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
+* the string reaches vref through the awake sleep switch, as in the channel; the switch's other
+* nets are tied off
+xpower vdd 0 vdd sleep 0 0 0 vdd vref vref_string power_switch
+xstring vref_string 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 xmux vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11

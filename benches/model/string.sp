@@ -2,7 +2,10 @@ model string: unloaded trim taps on the bench reference
 .param code=16 rng=0
 .include benches/drive.inc
 
-xstring vref 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
+* the string reaches vref through the awake sleep switch, as in the channel; the switch's other
+* nets are tied off
+xpower vdd 0 vdd sleep 0 0 0 vdd vref vref_string power_switch
+xstring vref_string 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 vlo vhi trim_string
 
 .control
