@@ -1013,6 +1013,9 @@ Conversion timing
 Sleep mode
    power_switch makes sleep from wake, passes iref from the pin to the inner net through a PMOS (on when awake, about 6 mV at 2 uA), holds the pin at vdd through a weak stack, clamps the inner iref net and vbn to vss and g to vdd, and takes the string off vref through eight lvt PMOS units (177 to 220 Ohm over the corners and 0 to 70 C against the string's 120 kOhm, a fixed share of vref that the trim takes up). The op-amp cuts its weak stack, holds sense low, first at vdd and its output at vss. pin_pulls cuts both of its stacks at vdd and holds the pull-down gate low. The trim decoder meets each pin with wake in an and2 of its own (a kept submodule at synthesis), so a pin left floating in sleep draws no crowbar current. Every channel bench runs with these devices present and awake.
 
+Not yet built
+   The converter's blocks are schematics with no layout, and the converter has no model or datasheet section yet. The control logic has not been taken through the stock OpenROAD flow (the three conv_flow rows are pending). No netlist joins the logic's gate netlist to the analog nets: every bench joins the RTL through d_cosim, so a wrong port order between the gate netlist and the switch drivers would pass (review R9-10).
+
 Sleep current by block
    At tt the sensor draws 2.05 nA in sleep: 0.42 nA from vdd into the analog blocks and 1.65 nA of the control logic's Liberty leakage at tt (``signoff sim signoff/thermo.toml sleep --corner tt``, extracted core; the Liberty figure is printed apart because d_cosim draws no current). vref and iref give nothing measurable (below 0.01 nA), and the pins' drivers 0.002 nA. Of the analog share, the block benches give the converter's parts at tt, 37 C: the comparator 0.036 nA, the ramp 0.009 nA and the sampler 0.002 nA, which leaves about 0.37 nA for the channel with its sleep switches. At ss_cold the sensor draws 1.94 nA and at ff_hot 5.80 nA, of which 4.16 nA is analog (``--corner ss_cold`` and ``--corner ff_hot``). The iref hold is a weak stack: with the chip mirror's own supply 20 mV above vdd, 7.2 nA flows through it into vdd at tt (printed by the bench as iref_20mv_offset_na, not judged).
 

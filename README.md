@@ -56,6 +56,8 @@ The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC an
 | ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy, op-amp before the ripple repair) | trimmed_error (1.47 to 1.93 C) |
 | trim_bits_swapped | swaps trim[1] and trim[2] in the decoder's tap select; the decoder netlist is rebuilt | logic_bench (128 failed checks) |
 | lvt_implant_off | leaves the lvt implant off M1 in the layout script | LVS of the core |
+| vlo_vhi_swapped | swaps the low- and high-reference phases' input switches in a copy of the control logic; the logic is rebuilt | conv_logic_bench |
+| autozero_open | holds the comparator's auto-zero switch open in a copy of the comparator | conv_inl |
 
 The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds, op-amp before the ripple repair) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
