@@ -83,3 +83,13 @@ def test_missing_or_empty_folder_fails(tmp_path):
         bench_times.collect(str(tmp_path / "nothing"))
     with pytest.raises(bench_times.RunError):
         bench_times.collect(str(tmp_path))
+
+
+def test_dangling_link_in_a_run_folder_is_read(tmp_path):
+    # a fault's run links to a compiled image in a copy of the project that is gone by then
+    make_run(tmp_path, "faults/x/run/spec/conv_linearity/tt", 1000, 1120)
+    link = os.path.join(tmp_path, "faults/x/run/spec/conv_linearity/tt", "cosim1")
+    os.symlink(os.path.join(tmp_path, "gone.vvp"), link)
+    os.utime(link, (1050, 1050), follow_symlinks=False)
+    table = bench_times.collect(str(tmp_path))
+    assert table["faults/x/run/spec/conv_linearity/tt"] == [120.0, 0, 1]

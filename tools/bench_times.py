@@ -32,7 +32,8 @@ def measure(folder):
     if not logs:
         raise RunError(f"{folder} has no log")
     start = os.path.getmtime(launches[0])
-    stop = max(os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder))
+    # a link's own time, since a fault's copy of the project may be gone when this runs
+    stop = max(os.lstat(os.path.join(folder, name)).st_mtime for name in os.listdir(folder))
     if max(os.path.getmtime(log) for log in logs) < start:
         raise RunError(f"the logs in {folder} are older than its launch record")
     fallbacks = 0
