@@ -1022,6 +1022,15 @@ Sleep current by block
 Energy of a reading
    One on-demand reading at 37 C (range 1, code 16) takes 96.2 nJ at tt: 63.8 nJ from vdd, vref and iref between the start and the return to sleep, and 32.4 nJ of the logic's switching energy from its Liberty, 31.1 nJ of it the clock of its 122 flip-flops (``signoff sim signoff/thermo.toml conv_energy --corner tt``, extracted core). The channel draws about 57 uW awake, so most of the analog share is the 128 us wake wait and the three phases. Gating the clock of the idle registers is the plain way towards the 50 nJ stretch limit.
 
+CI time of the converter
+   The converter's benches took about 45 CPU-minutes of CI beyond the channel's 153, and CI missed its 30 minutes and 180 CPU-minutes (2,052 s and 197 CPU-minutes on a clean clone of 3519010, 2,661 s and 252 CPU-minutes on 9b6b269 on the same machine later the same day, with every bench 30 to 70 % slower). Three attempts cut the converter's share, each recorded with its figures above:
+
+   1. The logic spaces its output changes two clocks apart, so d_cosim's delay could grow from 240 to 480 ns and the transients no longer step at 0.24 us.
+   2. The whole-sensor conversion runs at reltol 1e-3 with KLU and steps of up to 2 us (285 s of CPU to 129 s a conversion, two codes of difference), and its trim search takes two DC points instead of five.
+   3. The linearity bench runs at the sign-off's reltol of 1e-4 instead of 1e-5 (277 s to 138 s a corner, the same codes); steps of 2 us there gained 5 % and were not kept.
+
+   What remains is set by the rows: four conversions from sleep at each corner, each its own job, whose start-up and switching events hold about 2,300 time points of a 6,800-equation netlist. Cutting the untrimmed bench's search to the line through codes 15 and 16 would save about 10 CPU-minutes (0.07 codes at most from the bracketing pair over the 90 seeds of the 3519010 run), but it gives up the bench's check against a bowed trim law, which its stand-in tests hold, and was not made. ci_time stays pending.
+
 Design failures
 ---------------
 

@@ -18,33 +18,41 @@ Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, design
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 29e31ab, with an empty HOME and 8 cores: `signoff run signoff/thermo.toml` (SIGNOFF PASS, 24 of 24 rows met, 3 of 3 faults caught) and `signoff run signoff/thermo_core.toml` (SIGNOFF PASS). The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder and logic stay schematic. The benches that read at 37 C set the die temperature themselves. The loop bench measures range 0 at the corner's temperature, range 1 at 25 and 45 C at the trim code and the follower loop at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window, and range 0 at the corner's temperature. Mismatch rows use 30 fixed seeds at each corner, whose sigma carries a standard error of about 13 %. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9b6b269, with an empty HOME and 8 cores (exit 0): `signoff run signoff/thermo.toml` (SIGNOFF OPEN: 34 of 37 rows met, the three conv_flow rows of the converter pending as not built yet, 5 of 5 faults caught) and `signoff run signoff/thermo_core.toml` (SIGNOFF PASS). Only a last line of SIGNOFF PASS is signed off, so the channel with its converter is not signed off yet. The core is extracted from its layout (Magic, capacitance only) and the other blocks are schematics with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The sign-off table labels these rows "on the schematic" because the op-amp, string, ladder, logic and every converter block stay schematic. The converter rows run the control logic's RTL in Icarus through d_cosim. The benches that read at 37 C set the die temperature themselves. The loop bench measures range 0 at the corner's temperature, range 1 at 25 and 45 C at the trim code and the follower loop at 37 C, and the startup bench starts range 1 at 37 C, where range 1 is inside its output window, and range 0 at the corner's temperature. Mismatch rows use 30 fixed seeds at each corner, whose sigma carries a standard error of about 13 %. The limits are the specification's. doc/datasheet.rst gives every figure with its source and its curves.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| reading error at 37 C after the in-circuit trim, both ranges (function) | 0.6 C at tt, 1.2 C | 0.216 C | 0.046 C | 0.175 C |
-| range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.138 C | 0.407 C | 0.358 C |
-| largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.553 C | 0.547 C | 0.564 C |
-| error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.261 C | 0.470 C | 0.304 C |
-| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 9.8 to 20.6 | 9.9 to 21.3 | 7.8 to 18.0 |
-| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 0.99 C | 1.04 C | 0.95 C |
-| output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.026 C | 0.030 C | 0.024 C |
-| output span, range 0 (span) | at least 0.8 V | 0.914 V | 0.948 V | 0.890 V |
-| output span, range 1 (span) | at least 0.8 V | 0.896 V | 0.922 V | 0.877 V |
-| end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold | 0.187 V | 0.171 V | 0.204 V |
-| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 69.8 deg | 69.0 deg |
-| phase margin in range 1, the same (loop) | 55 deg | 73.8 deg | 78.6 deg | 69.0 deg |
-| phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (loop, phase_margin_bias, own row) | 55 deg | 63.3 deg | 63.0 deg | 62.7 deg |
+| reading error at 37 C after the in-circuit trim, both ranges (function) | 0.6 C at tt, 1.2 C | 0.239 C | 0.0484 C | 0.1 C |
+| range-0 nonlinearity, end-point line over 0 to 70 C (linearity) | 0.8 C | 0.136 C | 0.409 C | 0.355 C |
+| largest trim step at 37 C, range 1 (trim) | 0.6 C | 0.552 C | 0.545 C | 0.562 C |
+| error over 25 to 45 C after trim at 37 C, range 1 (trim) | 1.2 C | 0.304 C | 0.363 C | 0.249 C |
+| code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (untrimmed) | 0 to 31 | 11.2 to 22.9 | 11.3 to 23.6 | 9.3 to 20.3 |
+| untrimmed sigma at 37 C, op-amp offset included, 30 seeds (untrimmed) | 1.5 C | 1.07 C | 1.12 C | 1.03 C |
+| output shift at 37 C from 1.62 to 1.98 V, range 1 (supply) | 0.4 C | 0.027 C | 0.031 C | 0.025 C |
+| output span, range 0 (span) | at least 0.8 V | 0.913 V | 0.947 V | 0.889 V |
+| output span, range 1 (span) | at least 0.8 V | 0.894 V | 0.921 V | 0.875 V |
+| end outputs inside the gain stage's swing (span) | at least 0 V at ss_cold |  | 0.182 V |  |
+| phase margin in range 0, the lower of the op-amp loop and the follower loop (loop) | 55 deg | 69.5 deg | 69.8 deg | 69 deg |
+| phase margin in range 1, the same (loop) | 55 deg | 73.8 deg | 78.6 deg | 69 deg |
+| phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (loop, phase_margin_bias, own row) | 55 deg | 63.4 deg | 63.2 deg | 62.8 deg |
 | reading change per mV of supply ripple, 10 Hz to 10 MHz, both ranges (ripple, supply_ripple, own row) | 0.02 C/mV | 0.0129 C/mV | 0.0168 C/mV | 0.0105 C/mV |
-| settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0, worst of the ramp, late iref and off-state start (startup) | 200 us | 85.3 us | 94.1 us | 78.6 us |
-| the same, range 1 with the die at 37 C, adding the ramp at 1.98 V (startup) | 200 us | 99.4 us | 110.5 us | 88.7 us |
-| vout with iref absent (startup) | at least 1.45 V (own check) | 1.798 V | 1.618 V | 1.977 V |
-| power from the supply and both references (power) | 80 uW at tt | 54.0 uW | | |
-| Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.137 C | 0.147 C | 0.136 C |
+| settling to 0.1 C, range 0, worst of the 10 us ramp, late iref, off-state start and start from sleep (startup) | 200 us | 85.2 us | 93.9 us | 78 us |
+| the same, range 1 with the die at 37 C, adding the ramp at 1.98 V (startup) | 200 us | 99.7 us | 111 us | 89.2 us |
+| power from the supply and both references (power) | 80 uW at tt | 54.2 uW |  |  |
+| Verilog-A model against the transistors, both ranges (model) | 0.3 C | 0.109 C | 0.127 C | 0.1 C |
 | decoder testbench failures and unknown outputs after reset, RTL and gate netlist in Icarus (logic) | 0 | 0 and 0 | | |
-| decoder through the stock OpenROAD flow: violations, and worst slack at the slow and fast corners with a 5 % derate (flow) | 0, at least 0 ns | 0, 1.031 ns and 0.268 ns | | |
+| decoder through the stock OpenROAD flow: violations, and worst slack at the slow and fast corners with a 5 % derate (flow) | 0, at least 0 ns | 0, 1.27 ns and 0.341 ns | | |
+| converter: reading error of on-demand conversions from sleep, 37 C in both ranges and 25 and 45 C in range 1, after the trim at 37 C (convert, conv_function_tt and conv_function) | 0.6 C at tt, 1.2 C | 0.284 C | 0.351 C | 0.278 C |
+| converter integral nonlinearity, converter alone, 17 levels from 0.25 to 1.35 V (conv_linearity, conv_inl) | 2 LSB | 1.31 LSB | 1 LSB | 1.38 LSB |
+| counts between the Vlo and Vhi crossings (conv_linearity, conv_resolution) | at least 1024 | 1486 | 1699 | 1298 |
+| reading noise, range 1 at 37 C (conv_noise) | 0.05 C | 0.027 C | 0.027 C | 0.027 C |
+| start to done from sleep, at 4 MHz, worst of the four readings (convert, conv_time) | 2 ms | 1.33 ms | 1.49 ms | 1.18 ms |
+| energy of one on-demand reading at 37 C, the logic's Liberty share included (conv_energy) | 150 nJ at tt | 96.1 nJ |  |  |
+| current in sleep, the logic's Liberty leakage included (sleep, sleep_current at tt; the stretch row prints the other corners) | 20 nA at tt | 2.04 nA | 1.93 nA | 5.79 nA |
+| control logic testbench failures and unknown outputs after reset, RTL and gate netlist in Icarus (conv_logic) | 0 | 0 and 0 | | |
+| control logic through the stock OpenROAD flow (conv_flow_violations, conv_flow_slack_slow, conv_flow_slack_fast) | 0, at least 0 ns | not built yet (pending) | | |
 
-The range-1 start-up row takes the worst of four cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, and a start from the cell's off state with the supply up (at tt: 99.4, 98.4, 98.4 and 94.5 us). The op-amp's input filter must settle the whole power-up step, which doubled the range-0 settling time against the op-amp before it, still inside 200 us. The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit. The output noise on the 2 pF is an estimate from .noise at 37 C and tt (`signoff sim benches/blocks/channel.toml noise --corner tt`, schematic core): 0.56 mV rms (0.043 C rms) in range 0 and 1.17 mV rms (0.026 C rms) in range 1, most of it from the input filter.
+The range-1 start-up row takes the worst of five cases: the ramp at the corner's supply, the ramp at 1.98 V, iref arriving 100 us late, a start from the cell's off state with the supply up, and a start from sleep, timed from wake's rising edge (at tt in the run above: 99.7, 98.6, 98.9, 94.4 and 81.1 us). Range 0 adds the start from sleep in the same way (66.4 us at tt), so the converter's wait of 128 us covers both ranges. The op-amp's input filter must settle the whole power-up step, which doubled the range-0 settling time against the op-amp before it, still inside 200 us. The range-0 nonlinearity also meets the stretch limit of 0.3 C at tt but not at ss_cold or ff_hot, and power misses the 40 uW stretch limit. The output noise on the 2 pF is an estimate from .noise at 37 C and tt (`signoff sim benches/blocks/channel.toml noise --corner tt`, schematic core): 0.56 mV rms (0.043 C rms) in range 0 and 1.17 mV rms (0.026 C rms) in range 1, most of it from the input filter.
 
 The model (model/thermo_channel.va, OpenVAF) is fitted at each corner by the model bench from block runs at that corner: the core alone, the unloaded string and the gain stage of each range with the string attached. It is then swept against the transistor channel over both ranges at the trim code and 8 codes either side. The decoder's testbench walks all 64 input vectors through a model of the tap and range switches, and its reset test drives every vector from unknown inputs, on the RTL and on the synthesised gate netlist.
 
@@ -61,30 +69,40 @@ The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC an
 
 The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds, op-amp before the ripple repair) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
-`signoff/pending` lists one row of the channel. capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). The list also names every cell, row and fault of the slope converter and the sleep mode, none of which is built yet.
+Stretch rows missed, which gate nothing: range-0 nonlinearity (0.3 C) at ss_cold and ff_hot, power (40 uW), conversion noise (0.02 C: the channel's own noise is 0.026 C), energy (50 nJ: 32 nJ of the 96 nJ is the logic's clock) and sleep current (5 nA) at ff_hot.
+
+`signoff/pending` lists capm_rule for the channel: capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). It lists the three conv_flow rows of the converter, whose flow is not built yet, and ci_time: CI takes longer than the 30 minutes and 180 CPU-minutes it is kept to (below).
 
 ### CI time
 
-The run above took 1,533 s of wall time (`ci time`, printed by `.ci/run`) and 153 CPU-minutes of user and system time (`times` at the end of `.ci/run`, 149.7 and 3.0 minutes), within the 30 minutes on 8 cores and 180 CPU-minutes that CI is kept to. A 2-core machine would need about 80 minutes, inside CI's 120-minute limit. The sign-off of the channel took 1,010 s for its rows and 491 s for its three faults, which run after the rows. Under the sign-off's simulator settings every DC point of the channel is a full operating-point search of 4 to 7 s, so the benches solve only the points their figures need (design notes, operating-point searches). `make bench_times` prints the seconds and gmin-stepping fallbacks of every run folder of the last sign-off run, and `.ci/run` prints it at the end, also when it fails. The model bench runs three transistor sweeps at a time, so its seconds are those of three simulations side by side. In this run:
+The run above took 2,661 s of wall time (`ci time`, printed by `.ci/run`) and 252 CPU-minutes of user and system time (`times` at the end of `.ci/run`, 247.6 and 4.5 minutes). A clean clone of 3519010 (the same benches but for the string switch's well and later test and record changes) took 2,052 s and 197 CPU-minutes earlier the same day on the same machine; every bench ran 30 to 70 % longer in the later run, so the machine's own load moves these figures. Both miss the 30 minutes on 8 cores and 180 CPU-minutes that CI is kept to, and ci_time is pending. The converter adds about 45 CPU-minutes to the channel's 153: twelve whole-sensor conversions (convert, four readings a corner, each its own job of a trim search and a conversion from sleep), the linearity bench and its planted fault, and the two starts from sleep in the startup bench and its planted fault. The design notes record the attempts that cut it. The sign-off of the channel took 1,721 s for its rows and 875 s for its five faults, which run after the rows. `make bench_times` prints the seconds and gmin-stepping fallbacks of every run folder of the last sign-off run, and `.ci/run` prints it at the end, also when it fails. In this run:
 
 | bench, seconds (gmin fallbacks) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| function | 104 s (3) | 104 s (3) | 94 s (3) |
-| linearity | 96 s (15) | 98 s (15) | 105 s (15) |
-| trim | 284 s (37) | 264 s (37) | 305 s (37) |
-| untrimmed, 30 seeds | 927 s (97) | 915 s (95) | 988 s (111) |
-| supply | 61 s (8) | 68 s (8) | 69 s (8) |
-| span | 273 s (34) | 244 s (31) | 281 s (34) |
-| loop | 183 s (15) | 164 s (15) | 172 s (15) |
-| startup | 261 s (7) | 244 s (6) | 257 s (6) |
-| power | 18 s (1) |  |  |
-| ripple | 93 s (8) | 104 s (8) | 97 s (8) |
-| model | 236 s (67) | 224 s (67) | 226 s (67) |
-| flow | 130 s (0) |  |  |
+| function | 136 s (3) | 139 s (3) | 145 s (3) |
+| linearity | 148 s (15) | 151 s (15) | 161 s (15) |
+| trim | 344 s (37) | 395 s (37) | 428 s (37) |
+| untrimmed, 30 seeds | 1194 s (102) | 1255 s (107) | 1112 s (98) |
+| supply | 68 s (8) | 73 s (8) | 72 s (8) |
+| span | 289 s (33) | 250 s (29) | 314 s (34) |
+| loop | 177 s (15) | 186 s (15) | 189 s (15) |
+| startup | 419 s (8) | 383 s (9) | 502 s (9) |
+| power | 17 s (1) |  |  |
+| ripple | 145 s (8) | 204 s (8) | 188 s (8) |
+| model | 386 s (67) | 368 s (67) | 407 s (67) |
+| flow | 112 s (0) |  |  |
 | logic | 1 s (0) |  |  |
-| fault ladder_node_moved (trim) | 251 s (37) | 259 s (37) | 234 s (37) |
-| fault startup_leg_open (startup) | 174 s (5) | 187 s (7) | 150 s (6) |
-| all runs of the channel, added up | 8948 s (1010) | | |
+| convert, readings 0 to 3 | 245, 228, 166, 156 s | 171, 169, 162, 155 s | 160, 154, 155, 151 s |
+| conv_linearity | 151 s (0) | 154 s (0) | 133 s (0) |
+| conv_noise | 33 s (3) | 41 s (3) | 38 s (3) |
+| conv_energy (37 C) | 127 s (1) |  |  |
+| sleep | 23 s (2) | 25 s (2) | 24 s (1) |
+| conv_logic | 40 s (0) |  |  |
+| fault ladder_node_moved (trim) | 534 s (37) | 294 s (37) | 574 s (37) |
+| fault startup_leg_open (startup) | 262 s (9) | 497 s (10) | 449 s (8) |
+| fault autozero_open (conv_linearity) | 77 s (1) | 151 s (0) | 136 s (1) |
+| fault vlo_vhi_swapped (conv_logic) | 35 s (0) |  |  |
+| all runs of the channel and converter, added up | 16233 s (1080) | | |
 
 ## Pins
 
