@@ -56,7 +56,7 @@ Pins
      - 0.25 V to 0.27 V below vdd, into 1 kOhm and 2 pF
      -
 
-The channel now sits inside the IP with its slope converter and a sleep mode. In sleep the iref pin is held at vdd through about 6 MOhm, the bias is clamped off, the string is taken off vref and vout is held at vss; awake, every figure below holds with those switches in place. The converter's pins (clk, rst_n, enable, start, done, code0 to code10) and its first figures are in the README until the converter gets its own section here.
+The channel now sits inside the IP with its slope converter and a sleep mode. In sleep the iref pin is held at vdd through a weak stack (7.2 nA at 20 mV of offset from vdd, sleep bench at tt in the README's CI run), the bias is clamped off, the string is taken off vref and vout is held at vss; awake, every figure below holds with those switches in place. The converter's pins (clk, rst_n, enable, start, done, code0 to code10) and its first figures are in the README until the converter gets its own section here.
 
 Transfer function
 -----------------

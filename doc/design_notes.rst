@@ -1011,7 +1011,7 @@ Conversion timing
    Two codes are 0.04 C in range 1. With reltol 1e-4 and no KLU, a 300 us stretch of the same transient took 171 s, 153 s with KLU. The bench list therefore keeps four whole-sensor conversions a corner, each its own job, and the linearity bench runs the converter alone.
 
 Sleep mode
-   power_switch makes sleep from wake, passes iref from the pin to the inner net through a PMOS (on when awake, about 6 mV at 2 uA), holds the pin at vdd through a weak stack, clamps the inner iref net and vbn to vss and g to vdd, and takes the string off vref through eight lvt PMOS units in a well on vref (about 0.2 kOhm against the string's 120 kOhm, a fixed share of vref that the trim takes up). The op-amp cuts its weak stack, holds sense low, first at vdd and its output at vss. pin_pulls cuts both of its stacks at vdd and holds the pull-down gate low. The trim decoder meets each pin with wake in an and2 of its own (a kept submodule at synthesis), so a pin left floating in sleep draws no crowbar current. Every channel bench runs with these devices present and awake.
+   power_switch makes sleep from wake, passes iref from the pin to the inner net through a PMOS (on when awake), holds the pin at vdd through a weak stack, clamps the inner iref net and vbn to vss and g to vdd, and takes the string off vref through eight lvt PMOS units in a well on vref (about 0.2 kOhm against the string's 120 kOhm, a fixed share of vref that the trim takes up). The op-amp cuts its weak stack, holds sense low, first at vdd and its output at vss. pin_pulls cuts both of its stacks at vdd and holds the pull-down gate low. The trim decoder meets each pin with wake in an and2 of its own (a kept submodule at synthesis), so a pin left floating in sleep draws no crowbar current. Every channel bench runs with these devices present and awake.
 
 Not yet built
    The converter's blocks are schematics with no layout, and the converter has no model or datasheet section yet. The control logic has not been taken through the stock OpenROAD flow (the three conv_flow rows are pending). No netlist joins the logic's gate netlist to the analog nets: every bench joins the RTL through d_cosim, so a wrong port order between the gate netlist and the switch drivers would pass (review R9-10).

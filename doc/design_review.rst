@@ -280,7 +280,7 @@ The channel plan was reviewed once before design work, by reviewers who saw only
    * - R9-1
      - The iref hold at vdd turned any offset between the chip mirror's own supply and vdd into current: about 15 nA per mV through a 1/0.5 PMOS at tt, 37 C, 29 nA at 2 mV.
      - major
-     - The hold is a stack of four 0.42/20 PMOS units (about 6 MOhm), so 10 mV of offset drives about 2 nA.
+     - The hold is a stack of four 0.42/20 PMOS units: 20 mV of offset drives 7.2 nA at tt (about 2.8 MOhm, sleep bench, iref_20mv_offset_na), printed and not judged.
      - sleep bench (vdd and iref currents printed apart)
    * - R9-2
      - conv_inl from single codes at 17 levels carries the counter's and the divider's rounding (up to about 1.7 LSB for an ideal converter), so it can hide a real bow of about 1 LSB.

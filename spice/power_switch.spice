@@ -7,10 +7,10 @@ Xsleep_n sleep wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * iref pin
 * a pmos, because the pin sits near 1.3 v where an nmos pass would be off
-* about 3 kOhm at ss_cold, so 2 uA drops 6 mV and the bias loop sees no new pole below 100 MHz
+* short and wide, so 2 uA drops a few mV and the iref loop keeps its margin (phase_margin_bias)
 Xiref_pass iref_pin sleep iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the pin at vdd in sleep, so a mirror output feeding it falls to leakage
-* a weak stack of about 6 MOhm, because a mirror whose own supply sits a few mV off vdd would
+* a weak stack of about 3 MOhm, because a mirror whose own supply sits a few mV off vdd would
 * otherwise drive about 15 nA per mV through a strong hold
 Xiref_hold1 iref_pin wake iref_hold1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xiref_hold2 iref_hold1 wake iref_hold2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

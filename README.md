@@ -111,7 +111,7 @@ The run above took 2,661 s of wall time (`ci time`, printed by `.ci/run`) and 25
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | |
 | vref | input | 1.2 V reference, about 10 uA into the string | |
-| iref | input | 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance, such as a pfet_01v8 mirror output; in sleep the pin is held at vdd through about 6 MOhm, so a mirror output falls to leakage | with iref missing, vout goes to the top rail (1.6 V or more) |
+| iref | input | 2 uA reference current into the pin, from a source with 0 to 10 pF of output capacitance, such as a pfet_01v8 mirror output; in sleep the pin is held at vdd through a weak stack (about 2.8 MOhm: 7.2 nA at 20 mV of offset, sleep bench at tt), so a mirror output falls to leakage | with iref missing, vout goes to the top rail (1.6 V or more) |
 | trim0 to trim4 | input | CMOS levels, static | code 16 (trim4 high, the others low) |
 | range | input | CMOS level, static; 0 is 0 to 70 C, 1 is 25 to 45 C | range 0 |
 | vout | output | 0.25 to 1.35 V, into the converter's 1 kOhm and 2 pF; held at vss in sleep | |
@@ -126,7 +126,7 @@ The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_ho
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope. From a code, Vout = Vlo + code (Vhi - Vlo) / 1024 with the string's nominal levels Vlo = 0.164603 vref and Vhi = 0.934159 vref (0.197523 V and 1.120991 V at 1.2 V, `benches/converter.inc`).
 
-A conversion from sleep runs as follows. start is taken on the clock after its rising edge, done falls and wake rises, the logic waits 512 clocks for the channel, then takes three phases (Vlo, Vout, Vhi) of 128 auto-zero clocks and a count of the ramp, divides in 12 clocks, raises done and lets the channel sleep. With enable high the wait is skipped. A reading takes 0.95 to 1.32 ms at tt (convert bench), and each phase's count is at most 4095.
+A conversion from sleep runs as follows. start is taken on the clock after its rising edge, done falls and wake rises, the logic waits 512 clocks for the channel, then takes three phases (Vlo, Vout, Vhi) of 128 auto-zero clocks and a count of the ramp, divides in 12 clocks, raises done and lets the channel sleep. With enable high the wait is skipped. A reading takes 0.95 to 1.33 ms at tt (convert bench, the CI run above), and each phase's count is at most 4095.
 
 ## Using the project
 
