@@ -56,7 +56,7 @@ Pins
      - 0.25 V to 0.27 V below vdd, into 1 kOhm and 2 pF
      -
 
-The channel now sits inside the IP with its slope converter and a sleep mode. In sleep the iref pin is held at vdd through a weak stack (7.2 nA at 20 mV of offset from vdd, sleep bench at tt in the README's CI run), the bias is clamped off, the string is taken off vref and vout is held at vss; awake, every figure below holds with those switches in place. The converter's pins (clk, rst_n, enable, start, done, code0 to code10) and its first figures are in the README until the converter gets its own section here.
+The channel now sits inside the IP with its slope converter and a sleep mode. In sleep the iref pin is held at vdd through a weak stack (7.2 nA at 20 mV of offset from vdd, sleep bench at tt in the README's CI run), the bias is clamped off, the string is taken off vref and vout is held at vss. The electrical characteristics below are of the channel with these switches in place and awake, except the few figures marked as of run P, which predate them. The converter's pins (clk, rst_n, enable, start, done, code0 to code10) and its first figures are in the README until the converter gets its own section here.
 
 Transfer function
 -----------------
@@ -105,9 +105,11 @@ Every figure below names its run and its source. The runs are:
    * - run
      - command
    * - S
-     - ``signoff run signoff/thermo.toml``, run by ``.ci/run`` on a clean clone of commit 29e31ab with an empty HOME and 8 cores
+     - ``signoff run signoff/thermo.toml``, run by ``.ci/run`` on a clean clone of commit 9b6b269 with an empty HOME and 8 cores, the run that the README reports
    * - C
      - ``signoff run signoff/thermo_core.toml``, in the same CI run
+   * - P
+     - ``signoff run signoff/thermo.toml`` in an earlier CI run, of commit 29e31ab, before the sleep switches and the string switch, used only where run S's figure is not at hand
    * - N
      - ``signoff sim benches/blocks/channel.toml noise --corner tt``, schematic core and blocks, with the landed op-amp
    * - K
@@ -126,45 +128,45 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - source, run and bench
    * - reading error at 37 C after the in-circuit trim, both ranges, through the decoder (function_tt, function)
      - 0.6 C at tt, 1.2 C
-     - 0.216 C
-     - 0.046 C
-     - 0.175 C
+     - 0.239 C
+     - 0.0484 C
+     - 0.100 C
      - extracted core, S, function
    * - range-0 nonlinearity against the end-point line over 0 to 70 C (r0_nonlinearity)
      - 0.8 C (stretch 0.3 C)
-     - 0.138 C
-     - 0.407 C
-     - 0.358 C
+     - 0.136 C
+     - 0.409 C
+     - 0.355 C
      - extracted core, S, linearity
    * - largest trim step at 37 C, range 1 (trim_step)
      - 0.6 C
-     - 0.553 C
-     - 0.547 C
-     - 0.564 C
+     - 0.552 C
+     - 0.545 C
+     - 0.562 C
      - extracted core, S, trim
    * - range-1 error over 25 to 45 C after the one-point trim at 37 C (trimmed_error)
      - 1.2 C
-     - 0.261 C
-     - 0.470 C
      - 0.304 C
+     - 0.363 C
+     - 0.249 C
      - extracted core, S, trim
    * - code that nulls the 37 C error, mean - 3 sigma to mean + 3 sigma of 30 seeds (trim_cover)
      - 0 to 31
-     - 9.8 to 20.6
-     - 9.9 to 21.3
-     - 7.8 to 18.0
+     - 11.2 to 22.9
+     - 11.3 to 23.6
+     - 9.3 to 20.3
      - extracted core, S, untrimmed
    * - untrimmed sigma at 37 C, op-amp offset included, 30 seeds, about 13 % standard error (mismatch_sigma)
      - 1.5 C
-     - 0.99 C
-     - 1.04 C
-     - 0.95 C
+     - 1.07 C
+     - 1.12 C
+     - 1.03 C
      - extracted core, S, untrimmed
    * - range-1 output shift at 37 C from 1.62 to 1.98 V (supply_shift)
      - 0.4 C
-     - 0.026 C
-     - 0.030 C
-     - 0.024 C
+     - 0.027 C
+     - 0.031 C
+     - 0.025 C
      - extracted core, S, supply
    * - largest reading change per mV of supply ripple from 10 Hz to 10 MHz, both ranges after the trim (supply_ripple)
      - 0.02 C/mV
@@ -174,20 +176,20 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - extracted core, S, ripple
    * - output span, range 0 (span_r0)
      - at least 0.8 V
-     - 0.914 V
-     - 0.948 V
-     - 0.890 V
+     - 0.913 V
+     - 0.947 V
+     - 0.889 V
      - extracted core, S, span
    * - output span, range 1 (span_r1)
      - at least 0.8 V
-     - 0.896 V
-     - 0.922 V
-     - 0.877 V
+     - 0.894 V
+     - 0.921 V
+     - 0.875 V
      - extracted core, S, span
    * - trimmed end outputs inside the gain stage's swing at 1.62 V, slow and 0 C (swing)
      - at least 0 V
      -
-     - 0.171 V
+     - 0.182 V
      -
      - extracted core, S, span
    * - phase margin in range 0, the lower of the op-amp loop and the core's follower loop (phase_margin_r0)
@@ -204,33 +206,33 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - extracted core, S, loop
    * - phase margin of the iref loop with 0 and 10 pF on the iref pin, the lower (phase_margin_bias)
      - 55 deg
-     - 63.3 deg
-     - 63.0 deg
-     - 62.7 deg
+     - 63.4 deg
+     - 63.2 deg
+     - 62.8 deg
      - extracted core, S, loop
-   * - settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0, worst of the ramp, iref 100 us late and the off-state start (startup_r0)
+   * - settling to 0.1 C after a 10 us ramp from all nodes at zero, range 0, worst of the ramp, iref 100 us late, the off-state start and the start from sleep, timed from wake's rising edge (startup_r0)
      - 200 us
-     - 85.3 us
-     - 94.1 us
-     - 78.6 us
+     - 85.2 us
+     - 93.9 us
+     - 78.0 us
      - extracted core, S, startup
    * - the same in range 1 with the die at 37 C, adding the ramp at 1.98 V (startup_r1)
      - 200 us
-     - 99.4 us
-     - 110.5 us
-     - 88.7 us
+     - 99.7 us
+     - 111 us
+     - 89.2 us
      - extracted core, S, startup
    * - power from the supply and both references (power)
      - 80 uW at tt (stretch 40 uW)
-     - 54.0 uW
+     - 54.2 uW
      -
      -
      - extracted core, S, power
    * - largest difference between the model and the transistors over both ranges (model_agreement)
      - 0.3 C
-     - 0.137 C
-     - 0.147 C
-     - 0.136 C
+     - 0.109 C
+     - 0.127 C
+     - 0.100 C
      - model against extracted core, S, model
    * - failed checks of the decoder's self-checking testbench, RTL and gate netlist (logic_bench)
      - 0
@@ -252,7 +254,7 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - routed layout from the stock OpenROAD flow, S, flow
    * - worst setup or hold slack with a 5 % derate, slow and fast Liberty corners (flow_slack_slow, flow_slack_fast)
      - at least 0 ns
-     - 1.031 ns slow, 0.268 ns fast
+     - 1.27 ns slow, 0.341 ns fast
      -
      -
      - routed layout from the stock OpenROAD flow, S, flow
@@ -263,7 +265,7 @@ In run S the core is Magic's extraction of the drawn layout (capacitance only) a
      - 74.8 deg
      - extracted core, C
 
-The stretch rows (range-0 nonlinearity at most 0.3 C, power at most 40 uW) gate nothing. The nonlinearity meets its stretch limit at tt only, and power misses its stretch limit. With iref absent, vout rests at 1.798, 1.618 and 1.977 V at tt, ss_cold and ff_hot (startup bench, S), above the output window, so a dead bias reads as out of range. The decoder's flow uses a virtual clock of 20 ns with 4 ns of input and output delay, 60 fF on each output and 0.2 ns of hold asked at the receiver.
+The stretch rows (range-0 nonlinearity at most 0.3 C, power at most 40 uW) gate nothing. The nonlinearity meets its stretch limit at tt only, and power misses its stretch limit. With iref absent, vout rests at 1.798, 1.618 and 1.977 V at tt, ss_cold and ff_hot (startup bench, run P, before the sleep switches), above the output window, so a dead bias reads as out of range. The decoder's flow uses a virtual clock of 20 ns with 4 ns of input and output delay, 60 fF on each output and 0.2 ns of hold asked at the receiver.
 
 Behavioural model
 -----------------
@@ -276,7 +278,7 @@ Behavioural model
     Vtap = V(vref) (c0 + c1 code)
     G_r(T) = g_r (1 + k_r (T - 37)),  e_r(T) = e_r + d_r (T - 37)
 
-Its parameters are fitted by the model bench of run S at each corner from block runs at that corner: the core alone from 0 to 70 C, the unloaded string, and the gain stage of each range with the string attached at two temperatures. The parameters of run S are:
+Its parameters are fitted by the model bench at each corner from block runs at that corner: the core alone from 0 to 70 C, the unloaded string, and the gain stage of each range with the string attached at two temperatures. The parameters below are those of run P, before the sleep switches, because run S's are not at hand. Run P has no string switch, which in run S lowers every tap by about 0.16 % (Design notes, Model without the string switch).
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +331,9 @@ Limits of the simulation
 
 The kit's ngspice models make each threshold linear in temperature (the kt1 and kt2 terms of BSIM4), so the curvature of Vs in silicon may differ from the simulated one, and the range-0 nonlinearity and the model's a2 with it.
 
-The trim absorbs errors of vref. The mid tap sits at 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses 1.04 trim codes of 0.54 mV. The codes that null the 37 C error lie between 7.8 and 21.3 at every corner with 3 sigma of mismatch (run S, untrimmed bench), which leaves 7.8 codes below and 9.7 codes above. vref must therefore lie within -9.3 mV and +7.5 mV of 1.2 V, about 0.7 %, and any drift of the next paragraph uses the same codes.
+The trim absorbs errors of vref. The mid tap sits at 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses 1.04 trim codes of 0.54 mV. The codes that null the 37 C error lie between 9.3 and 23.6 at every corner with 3 sigma of mismatch (run S, untrimmed bench), which leaves 9.3 codes below and 7.4 codes above. vref must therefore lie within -7.1 mV and +8.9 mV of 1.2 V, about 0.6 %, and any drift of the next paragraph uses the same codes.
 
-The kit's corners move the lvt and standard thresholds together, and its mismatch models carry no drift of one type against the other. The skew run (run K) applies such a drift to the lvt devices alone, through the kit's per-type threshold variable. Each mV of it moves the untrimmed reading by 2.5 to 2.7 C. The 5-bit trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, and from -3.4 to +3.1 mV for a die at the mean code. The kit's own statistics give each NMOS type an independent global sigma of 6 mV, and 6 mV moves the reading by 15 to 16 C, which the trim does not cover (6.8 to 7.8 C of error remain after trim). The standard type's own drift was not applied in run K.
+The kit's ss and ff corners move the lvt and standard thresholds together, and its mismatch models carry no drift of one type against the other. The skew run (run K) applies such a drift to the lvt devices alone, through the kit's per-type threshold variable. Each mV of it moves the untrimmed reading by 2.5 to 2.7 C. The 5-bit trim covers lvt drift against the standard devices from -2.0 to +1.8 mV with 3 sigma of mismatch, and from -3.4 to +3.1 mV for a die at the mean code. The kit's own statistics give each NMOS type an independent global sigma of 6 mV, and 6 mV moves the reading by 15 to 16 C, which the trim does not cover (6.8 to 7.8 C of error remain after trim). The standard type's own drift was not applied in run K. The trim does not cover the kit's skewed corners (sf and fs), which move both nfet types against the pfet. There the untrimmed reading lies beyond the trim range, and the reading after trim is many degrees off.
 
 The devices are silent in a transient run and ngspice has no periodic noise analysis, so the output noise is an estimate from .noise (run N, 37 C, integrated from 1 Hz to 100 MHz on the 2 pF sampling capacitor, schematic core): 0.56 mV rms in range 0 (0.043 C rms) and 1.17 mV rms in range 1 (0.026 C rms). Most of it is the thermal noise of the op-amp's 0.6 MOhm input filter, which raised range 1 from 1.02 mV rms. A sample taken at one instant carries this noise whole.
 
@@ -340,12 +342,12 @@ The mismatch rows use 30 fixed seeds, whose sigma has a standard error of about 
 Area and power
 --------------
 
-The drawn core measures 25,841 um2 (thermo_core.area_um2, run C, from the layout), with the follower capacitor beside the arrays for capm.10. The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 54.0 uW (run S, power bench): 39.9 uW from the supply, 11.8 uW from vref and 2.3 uW from iref.
+The drawn core measures 25,841 um2 (thermo_core.area_um2, run C, from the layout), with the follower capacitor beside the arrays for capm.10. The other blocks are not drawn, so no area is given for the channel. Power at tt, from the supply and both references, is 54.2 uW (run S, power bench). Its split is at hand only from run P, before the sleep switches: 39.9 uW from the supply, 11.8 uW from vref and 2.3 uW from iref, 54.0 uW in all.
 
 Curves
 ------
 
-The curves are drawn by ``make datasheet_plots`` (``tools/plot_datasheet.py``) from the run folders of run S. The core is extracted and the other blocks are schematics.
+The curves are drawn by ``make datasheet_plots`` (``tools/plot_datasheet.py``) from the run folders of run P, before the sleep switches. The core is extracted and the other blocks are schematics.
 
 .. figure:: vout_temperature.png
 

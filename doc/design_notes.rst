@@ -1017,7 +1017,7 @@ Not yet built
    The converter's blocks are schematics with no layout, and the converter has no model or datasheet section yet. The control logic has not been taken through the stock OpenROAD flow (the three conv_flow rows are pending). No netlist joins the logic's gate netlist to the analog nets: every bench joins the RTL through d_cosim, so a wrong port order between the gate netlist and the switch drivers would pass (review R9-10).
 
 Sleep current by block
-   At tt the sensor draws 2.05 nA in sleep: 0.42 nA from vdd into the analog blocks and 1.65 nA of the control logic's Liberty leakage at tt (``signoff sim signoff/thermo.toml sleep --corner tt``, extracted core; the Liberty figure is printed apart because d_cosim draws no current). vref and iref give nothing measurable (below 0.01 nA), and the pins' drivers 0.002 nA. Of the analog share, the block benches give the converter's parts at tt, 37 C: the comparator 0.036 nA, the ramp 0.009 nA and the sampler 0.002 nA, which leaves about 0.37 nA for the channel with its sleep switches. At ss_cold the sensor draws 1.94 nA and at ff_hot 5.80 nA, of which 4.16 nA is analog (``--corner ss_cold`` and ``--corner ff_hot``). The iref hold is a weak stack: with the chip mirror's own supply 20 mV above vdd, 7.2 nA flows through it into vdd at tt (printed by the bench as iref_20mv_offset_na, not judged).
+   At tt the sensor draws 2.05 nA in sleep: 0.42 nA from vdd into the analog blocks and 1.65 nA of the control logic's Liberty leakage at tt (``signoff sim signoff/thermo.toml sleep --corner tt``, extracted core; the Liberty figure is printed apart because d_cosim draws no current). vref and iref give nothing measurable (below 0.01 nA), and the pins' drivers 0.002 nA. Of the analog share, the block benches give the converter's parts at tt, 37 C: the comparator 0.036 nA, the ramp 0.009 nA and the sampler 0.002 nA, which leaves about 0.37 nA for the channel with its sleep switches. At ss_cold the bench prints 1.94 nA and at ff_hot 5.80 nA, of which 4.16 nA is analog (``--corner ss_cold`` and ``--corner ff_hot``). The bench adds the logic's leakage from its tt Liberty at every corner, so these two figures leave out the logic's own leakage at ss_cold and ff_hot, which at ff_hot is several times the printed total. The iref hold is a weak stack: with the chip mirror's own supply 20 mV above vdd, 7.2 nA flows through it into vdd at tt (printed by the bench as iref_20mv_offset_na, not judged).
 
 Energy of a reading
    One on-demand reading at 37 C (range 1, code 16) takes 96.2 nJ at tt: 63.8 nJ from vdd, vref and iref between the start and the return to sleep, and 32.4 nJ of the logic's switching energy from its Liberty, 31.1 nJ of it the clock of its 122 flip-flops (``signoff sim signoff/thermo.toml conv_energy --corner tt``, extracted core). The channel draws about 57 uW awake, so most of the analog share is the 128 us wake wait and the three phases. Gating the clock of the idle registers is the plain way towards the 50 nJ stretch limit.

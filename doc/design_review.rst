@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). A review of the landed repairs on a clean clone gave R7-1 to R7-4, and the changes that answer them (the ripple repair landed, benches with fewer operating points, the time record) were reviewed once more, by one reviewer who ran stand-ins, full sweeps and crossings one simulation at a time (R8-1 to R8-6). The converter's plan was reviewed before any design work (C1 to C5). The first cut of the converter and the sleep mode changed or filled in that plan in eight places, and one independent reviewer, who read the changes and ran scratch simulations and Icarus runs of their own, found R9-1 to R9-11 in them after the first cut was built. The last column names the test or run that shows the fault is gone.
+The channel plan was reviewed once before design work, by reviewers who saw only the requirements and the plan. Each finding below is numbered as in that round (DR1 to DR16). A second reading of the plan gave two more cases (R2-1 and R2-2). A review of the first landed design against the revised plan gave R3-1 to R3-5, and a reading of the landed benches gave L1 to L4. The second design point, the drawn core and the changed core pins were reviewed once more (R4-1 to R4-4). A review of the drawn channel gave R5-1 to R5-6, and the repairs it asked for were reviewed once more before landing (R6-1). A review of the landed repairs on a clean clone gave R7-1 to R7-4, and the changes that answer them (the ripple repair landed, benches with fewer operating points, the time record) were reviewed once more, by one reviewer who ran stand-ins, full sweeps and crossings one simulation at a time (R8-1 to R8-6). The converter's plan was reviewed before any design work (C1 to C5). The first cut of the converter and the sleep mode changed or filled in that plan in eight places, and one independent reviewer, who read the changes and ran scratch simulations and Icarus runs of their own, found R9-1 to R9-11 in them after the first cut was built. A reading of the landed documents gave R10-1. The last column names the test or run that shows the fault is gone.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,8 @@ The channel plan was reviewed once before design work, by reviewers who saw only
      - note
      - The string's steps are uniform, so the line gives the nearest code within a small fraction of a step (0.03 C at most at tt). The jobs share no results, as every bench.
      - convert (trim_fraction and dc_error_c are printed)
+   * - R10-1
+     - At the kit's sf and fs corners the untrimmed reading lies beyond the trim range.
+     - major
+     - None, as the specification has no skewed corner. The datasheet says so.
+     - none, no bench runs sf or fs

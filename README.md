@@ -48,7 +48,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 9b
 | reading noise, range 1 at 37 C (conv_noise) | 0.05 C | 0.027 C | 0.027 C | 0.027 C |
 | start to done from sleep, at 4 MHz, worst of the four readings (convert, conv_time) | 2 ms | 1.33 ms | 1.49 ms | 1.18 ms |
 | energy of one on-demand reading at 37 C, the logic's Liberty share included (conv_energy) | 150 nJ at tt | 96.1 nJ |  |  |
-| current in sleep, the logic's Liberty leakage included (sleep, sleep_current at tt; the stretch row prints the other corners) | 20 nA at tt | 2.04 nA | 1.93 nA | 5.79 nA |
+| current in sleep, plus the logic's leakage from its tt Liberty at every corner, so the ss_cold and ff_hot figures leave out the logic's own leakage there, which at ff_hot is several times the printed total (sleep, sleep_current at tt; the stretch row prints the other corners) | 20 nA at tt | 2.04 nA | 1.93 nA | 5.79 nA |
 | control logic testbench failures and unknown outputs after reset, RTL and gate netlist in Icarus (conv_logic) | 0 | 0 and 0 | | |
 | control logic through the stock OpenROAD flow (conv_flow_violations, conv_flow_slack_slow, conv_flow_slack_fast) | 0, at least 0 ns | not built yet (pending) | | |
 
@@ -122,7 +122,7 @@ The run above took 2,661 s of wall time (`ci time`, printed by `.ci/run`) and 25
 | done | output | high once the code is valid, until the clock after the next start is taken | |
 | code0 to code10 | output | the code, valid while done is high, 0 to 2047; it clips at 2047 above about 1.35 V | |
 
-The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 7.8 and 21.3 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 7.8 codes at the low end and 9.7 at the high end, so vref must lie within -9.3 and +7.5 mV of 1.2 V (about 0.7 %), less whatever lvt drift uses.
+The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 9.3 and 23.6 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 9.3 codes at the low end and 7.4 at the high end, so vref must lie within -7.1 and +8.9 mV of 1.2 V (about 0.6 %), less whatever lvt drift uses.
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope. From a code, Vout = Vlo + code (Vhi - Vlo) / 1024 with the string's nominal levels Vlo = 0.164603 vref and Vhi = 0.934159 vref (0.197523 V and 1.120991 V at 1.2 V, `benches/converter.inc`).
 
