@@ -1,7 +1,7 @@
 Dolmen-thermo temperature-sensing channel
 =========================================
 
-Dolmen-thermo turns die temperature into a voltage for the sampling converter of a wearable patch chip on SKY130. A cascoded dual-threshold cell makes a voltage Vs, the weighted difference of an nfet_01v8_lvt and an nfet_01v8 threshold, that falls by about 0.97 mV/C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges.
+Dolmen-thermo turns die temperature into a voltage for the sampling converter of a wearable patch chip on SKY130. A cascoded dual-threshold cell makes a voltage Vs, the weighted difference of an nfet_01v8_lvt and an nfet_01v8 threshold, that falls by about 0.97 mV/C (``signoff sim benches/blocks/core.toml vs --corner tt``, schematic core). A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges.
 
 Range 1 reads body temperature from 25 to 45 C within 1.2 C after that single trim. Range 0 reads the die from 0 to 70 C. The output drives the 2 pF sampling capacitor of the next converter through 1 kOhm.
 
@@ -89,7 +89,7 @@ Trim procedure
 The channel is trimmed once, with the die held at 37 C:
 
 1. Set range to 1 and apply vdd, vref and iref. The output settles within 200 us.
-2. Step the trim code from 0 to 31 and read Vout at each code. Vout falls by about 24 mV, or 0.55 C, a code.
+2. Step the trim code from 0 to 31 and read Vout at each code. Vout falls by about 24 mV, or 0.55 C, a code (trim bench at tt, run S below).
 3. Keep the code whose reading lies nearest 37 C on the range-1 line (Vout nearest 0.7635 V).
 
 The same code serves range 0, since both lines share the tap. With the code written, the range-1 error over 25 to 45 C stays within the limit below at every corner.

@@ -1,6 +1,6 @@
 # Dolmen-thermo
 
-Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C. A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of an on-chip single-slope converter through 1 kOhm. The converter times one ramp against Vlo, Vout and Vhi, two taps of the same string and the output, all sampled on that capacitor, and its control logic turns the three counts into an 11-bit code ratiometric to vref. With enable low the IP sleeps, and a start pulse wakes the channel, waits 128 us for it to settle, converts, raises done and returns it to sleep. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. The converter is a first cut on schematics, with no layout yet. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
+Dolmen-thermo is a temperature-sensing channel for a wearable patch chip, designed at transistor level on SKY130. A cascoded dual-threshold cell (nfet_01v8_lvt against nfet_01v8, with a pfet_01v8 mirror) makes a voltage Vs that falls by about 0.97 mV/C, from 0.71 V at 0 C to 0.64 V at 70 C (`signoff sim benches/blocks/core.toml vs --corner tt`, schematic core). A two-stage op-amp with cascode compensation, in non-inverting gain, amplifies Vs against a tap of a res_high_po string on the reference vref. An RC filter of about 25 kHz before its signal input keeps the supply ripple that Vs carries off the output. The range pin selects the gain and five trim pins select the tap, so one trim code at 37 C sets the offset of both ranges. Range 0 covers the die from 0 to 70 C and range 1 covers body temperature from 25 to 45 C. The output drives the 2 pF sampling capacitor of an on-chip single-slope converter through 1 kOhm. The converter times one ramp against Vlo, Vout and Vhi, two taps of the same string and the output, all sampled on that capacitor, and its control logic turns the three counts into an 11-bit code ratiometric to vref. With enable low the IP sleeps, and a start pulse wakes the channel, waits 128 us for it to settle, converts, raises done and returns it to sleep. The core (the cell and its bias) is drawn, and every channel figure is simulated on its extraction. The converter is a first cut on schematics, with no layout yet. A Verilog-A model of the channel agrees with the transistors within 0.15 C at every corner (the CI run below), and doc/datasheet.rst is the channel's reference manual.
 
     Vout = G * Vs - (G - 1) * Vtap        G = (R_L + R_s) / (R_below + R_s)
 
@@ -61,17 +61,19 @@ The drawn core is judged by `signoff run signoff/thermo_core.toml`: Magic DRC an
 | planted fault | what it does | caught by |
 |---|---|---|
 | startup_leg_open | cuts the start-up leg in the bias schematic and the layout script alike; the core is redrawn and extracted | startup_r1 (230 us, the end of every run, at every corner) |
-| ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy, op-amp before the ripple repair) | trimmed_error (1.47 to 1.93 C) |
+| ladder_node_moved | puts the range-1 feedback switch three ladder units low, so the range-1 gain rises from 46.1 to 52.7 (model bench at tt on a patched copy, op-amp before the ripple repair) | trimmed_error (1.35 to 2.42 C) |
 | trim_bits_swapped | swaps trim[1] and trim[2] in the decoder's tap select; the decoder netlist is rebuilt | logic_bench (128 failed checks) |
 | lvt_implant_off | leaves the lvt implant off M1 in the layout script | LVS of the core |
-| vlo_vhi_swapped | swaps the low- and high-reference phases' input switches in a copy of the control logic; the logic is rebuilt | conv_logic_bench |
-| autozero_open | holds the comparator's auto-zero switch open in a copy of the comparator | conv_inl |
+| vlo_vhi_swapped | swaps the low- and high-reference phases' input switches in a copy of the control logic; the logic is rebuilt | conv_logic_bench (694 failed checks) |
+| autozero_open | holds the comparator's auto-zero switch open in a copy of the comparator | conv_inl (2048 LSB) |
+
+The last column's figures come from `.ci/run` on a clean clone of d8dd4d1, whose changes since 9b6b269 are documents only and whose rows printed the same largest and smallest figures as the run above.
 
 The kit's models carry no drift of the lvt threshold against the standard one, which the mismatch rows therefore cannot show. `make skew` (tt, extracted core, 30 seeds, op-amp before the ripple repair) applies it to the lvt devices: each mV moves the untrimmed reading by 2.5 to 2.7 C, and the 5-bit trim covers lvt drift from -2.0 to +1.8 mV with 3 sigma of mismatch. One sigma of the kit's own per-type drift (6 mV) moves the reading by 15 to 16 C, which the trim does not cover.
 
 Stretch rows missed, which gate nothing: range-0 nonlinearity (0.3 C) at ss_cold and ff_hot, power (40 uW), conversion noise (0.02 C: the channel's own noise is 0.026 C), energy (50 nJ: 32 nJ of the 96 nJ is the logic's clock) and sleep current (5 nA) at ff_hot.
 
-`signoff/pending` lists capm_rule for the channel: capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). It lists the three conv_flow rows of the converter, whose flow is not built yet, and ci_time: CI takes longer than the 30 minutes and 180 CPU-minutes it is kept to (below).
+`signoff/pending` lists capm_rule for the channel: capm.10 is checked by `make capm_rule` from the kit's older KLayout deck, because signoff's DRC does not carry that rule (0 errors on the core). It lists the three conv_flow rows of the converter, whose flow is not built yet, the converter's layout, model and datasheet section, which the Slope converter specification (Later) places after its whole circuit works, and ci_time: CI takes longer than the 30 minutes and 180 CPU-minutes it is kept to (below).
 
 ### CI time
 
@@ -122,7 +124,7 @@ The run above took 2,661 s of wall time (`ci time`, printed by `.ci/run`) and 25
 | done | output | high once the code is valid, until the clock after the next start is taken | |
 | code0 to code10 | output | the code, valid while done is high, 0 to 2047; it clips at 2047 above about 1.35 V | |
 
-The open-pin pulls draw below 0.21 uA when a pin is driven against them at ff_hot. The tap sits at about 0.562 of vref, so each mV of vref error moves the tap by 0.562 mV and uses about 1.04 trim codes of 0.54 mV. The codes that null the 37 C error stay between 9.3 and 23.6 (mean and 3 sigma of 30 seeds at every corner, untrimmed bench in the sign-off run above), which leaves 9.3 codes at the low end and 7.4 at the high end, so vref must lie within -7.1 and +8.9 mV of 1.2 V (about 0.6 %), less whatever lvt drift uses.
+The open-pin pulls draw at most 0.203 uA when a pin is driven against them at ff_hot (`signoff sim benches/blocks/tap.toml tap_pulls --corner ff_hot`, schematic). The trim also absorbs errors of vref, and the datasheet's Limits of the simulation gives the window of vref that it leaves.
 
 The nominal transfer lines of the datasheet are in `benches/transfer.inc`. Both pass through (39 C, 0.6746 V) with slopes of -13.032 mV/C in range 0 and -44.447 mV/C in range 1 (`make transfer`, tt, schematic core). A reading is 39 C + (Vout - 0.6746 V) / slope. From a code, Vout = Vlo + code (Vhi - Vlo) / 1024 with the string's nominal levels Vlo = 0.164603 vref and Vhi = 0.934159 vref (0.197523 V and 1.120991 V at 1.2 V, `benches/converter.inc`).
 
